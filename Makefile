@@ -1,0 +1,58 @@
+# Pukari receiver channel
+
+CONFIG := signoff/pukari.toml
+CONFIGS := $(filter-out signoff/scratch%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= detect
+CORNER ?= tt
+BUILD := build
+
+.PHONY: all rtl sim block signoff pending test unit clean
+
+all: rtl
+	signoff sim $(CONFIG) detect --corner tt
+
+# calibration logic for d_cosim, through Verilator
+rtl: $(BUILD)/rtl/pukari_cal_cosim.so
+
+$(BUILD)/rtl/pukari_cal_cosim.so: rtl/pukari_cal_cosim.v rtl/pukari_cal.sv
+	rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(BUILD)/rtl/vlnggen.log; exit 1; }
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench of benches/blocks, through a generated configuration
+block: $(BUILD)/blocks.toml
+	signoff sim $< $(BENCH) --corner $(CORNER)
+
+$(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
+	mkdir -p $(BUILD)
+	@{ echo 'include = "signoff/pukari.limits.toml"'; \
+	   echo '[library]'; \
+	   echo 'cells = ["bias", "tia_core", "postamp", "idac6", "comparator"]'; \
+	   echo 'schematic = "cells/{cell}.spice"'; \
+	   for deck in $(sort $(wildcard benches/blocks/*.sp)); do \
+	       echo '[[bench]]'; \
+	       echo "name = \"$$(basename $$deck .sp)\""; \
+	       echo "deck = \"$$deck\""; \
+	   done; } > $@
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+unit:
+	python3 -m pytest -q tests
+
+test: rtl unit pending signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,68 @@
+* Six-bit current-steering DAC
+
+.subckt idac6 vdd vss b0 b1 b2 b3 b4 b5 half outp outn ibias
+
+* reference
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=172 l=8 nf=86 ad=24.94 as=25.52 pd=196.94 ps=201.52 ; 86 unit fingers, unit 116 nA at 10 uA, so the trim reaches 150 mV with mismatch at ss_hot
+
+* unit sinks
+XMsink0 tail0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 unit of 2 um by 8 um, 16 um2 for matching
+XMsink1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 2 units
+XMsink2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 units
+XMsink3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; 8 units
+XMsink4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 16 units
+XMsink5 tail5 ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 ; 32 units
+XMsinkh tailh ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, double length
+
+* steering switches
+XMswp0 outp b0_p tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, the sink sets the current
+XMswn0 outn b0_n tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswp0
+XMswp1 outp b1_p tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as Mswp0
+XMswn1 outn b1_n tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswp1
+XMswp2 outp b2_p tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as Mswp0
+XMswn2 outn b2_n tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswp2
+XMswp3 outp b3_p tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as Mswp0
+XMswn3 outn b3_n tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswp3
+XMswp4 outp b4_p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wider for the 16-unit current
+XMswn4 outn b4_n tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mswp4
+XMswp5 outp b5_p tail5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wider for up to 7 uA in the threshold copy
+XMswn5 outn b5_n tail5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mswp5
+XMswph outp half_p tailh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as Mswp0
+XMswnh outn half_n tailh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswph
+
+* bit drivers
+XMinvn_b0 b0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load on the pin
+XMinvp_b0 b0_n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet for a balanced edge
+XMbufn_b0 b0_p b0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_b0 b0_p b0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_b1 b1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_b1 b1_n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_b1 b1_p b1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_b1 b1_p b1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_b2 b2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_b2 b2_n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_b2 b2_p b2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_b2 b2_p b2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_b3 b3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_b3 b3_n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_b3 b3_p b3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_b3 b3_p b3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_b4 b4_n b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_b4 b4_n b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_b4 b4_p b4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_b4 b4_p b4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_b5 b5_n b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_b5 b5_n b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_b5 b5_p b5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_b5 b5_p b5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_half half_n half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_half half_n half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_half half_p half_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_half half_p half_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+
+* estimated wire loads
+Cwoutp outp vss 20f ; output bus along the array
+Cwoutn outn vss 20f
+Cwbias ibias vss 30f ; gate line under the sinks
+
+.ends idac6

@@ -1,0 +1,53 @@
+* TIA core amplifier
+
+.subckt tia_core vdd vss inp inn outp outn ibias
+
+* bias reference and pfet mirror
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA reference diode
+XMsink pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into the pfet diode
+XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide so that Mrefsrc stays saturated at 1.62 V
+
+* input stage
+XMtail1 src ibias vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; 1.6 mA, saturated at 0.16 V
+XM1a c1a inp src vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; 14 mS at 0.75 mA for the noise budget
+XM1b c1b inn src vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to M1a
+XMc1a x1a vcas c1a vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; keeps Cgd of M1a out of the input capacitance
+XMc1b x1b vcas c1b vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to Mc1a
+XR1a vdd x1a vss sky130_fd_pr__res_high_po w=5 l=9 ; 670 Ohm, 0.5 V drop
+XR1b vdd x1b vss sky130_fd_pr__res_high_po w=5 l=9 ; matched to R1a
+
+* output stage
+XMtail2 s2 cmgate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 24x Mcmdiode, 0.57 mA at 1.8 V
+XM2a outp x1a s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 4.9 mS at 0.29 mA, long enough for gain at 0.2 V Vds
+XM2b outn x1b s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; matched to M2a
+XR2a vdd outp vss sky130_fd_pr__res_high_po w=2 l=17.6 ; 3.07 kOhm, drop follows vdd
+XR2b vdd outn vss sky130_fd_pr__res_high_po w=2 l=17.6 ; matched to R2a
+
+* second pole across the outputs
+XCc outp outn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; 0.83 pF, places the second loop pole for Q near 0.7
+
+* input common-mode sense
+* Mcmsense shares the input pair's source, so its share of the tail current compares the input
+* common mode with vref without any resistor on the inputs. Its noise reaches the pair as common mode.
+XMcmsense cmgate vref src vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; M1a fingers, takes about 58 uA of the tail
+XMcmfeed cmgate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 80 uA, leaves about 21 uA for Mcmdiode
+XMcmdiode cmgate cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirrors into Mtail2
+
+* common-mode reference and cascode bias, a replica of the input device over 0.19 V
+XMrefsrc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 20 uA
+XRcas vcas vref vss sky130_fd_pr__res_high_po w=1 l=46 ; 15 kOhm, 0.3 V over vref for the cascode gate
+XMreplica vref vref vrep vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.25 nf=1 ad=2.581 as=2.581 pd=18.38 ps=18.38 ; current density of M1a
+XRrep vrep vss vss sky130_fd_pr__res_high_po w=1 l=29 ; 9.5 kOhm, 0.19 V of tail headroom
+XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vref through overload
+XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
+
+* estimated wire loads
+Cwinp inp vss 15f ; input pair gate route
+Cwinn inn vss 15f
+Cwx1a x1a vss 10f ; stage 1 drain to stage 2 gate
+Cwx1b x1b vss 10f
+Cwoutp outp vss 20f ; output to Rf and the post-amplifier
+Cwoutn outn vss 20f
+Cwsrc src vss 10f ; common source to Mcmsense
+
+.ends tia_core

@@ -1,0 +1,133 @@
+// Pukari start-up offset calibration
+
+`timescale 1ns / 1ps
+
+module pukari_cal #(
+    parameter int WAIT_CYCLES = 8,
+    parameter int SETTLE_CYCLES = 1,
+    parameter int SYNC_STAGES = 2,
+    parameter int VOTES = 8,
+    parameter int MAJORITY = 5,
+    // comp level with the trim DAC at code zero, the bottom of its range
+    parameter bit ZERO_SIDE = 1'b0
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    input  logic [5:0] thr_set,
+    output logic [5:0] trim,
+    output logic       half,
+    output logic [5:0] thr,
+    output logic       cal,
+    output logic       done
+);
+
+    localparam int TRIAL_CYCLES = SETTLE_CYCLES + SYNC_STAGES + VOTES;
+    localparam int FIRST_VOTE = SETTLE_CYCLES + SYNC_STAGES;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        WAIT,
+        TRIAL,
+        FINISH
+    } state_t;
+
+    state_t state;
+    logic [1:0] reset_sync;
+    logic [SYNC_STAGES-1:0] comp_sync;
+    logic [3:0] count;
+    logic [3:0] votes;
+    logic [2:0] trial;
+    logic reset_n;
+    logic vote;
+    logic keep;
+
+    // release reset synchronously
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
+
+    // synchronise the comparator
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) comp_sync <= '0;
+        else comp_sync <= {comp_sync[SYNC_STAGES-2:0], comp};
+    end
+
+    // a vote counts when the trial has not overshot
+    assign vote = comp_sync[SYNC_STAGES-1] == ZERO_SIDE;
+    assign keep = (votes + 4'(vote)) >= 4'(MAJORITY);
+
+    // trials run b5 down to b0, then the half unit (trial 6)
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= IDLE;
+            count <= '0;
+            votes <= '0;
+            trial <= '0;
+            trim <= '0;
+            half <= 1'b0;
+            thr <= '0;
+            cal <= 1'b0;
+            done <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    cal <= 1'b1;
+                    count <= '0;
+                    state <= WAIT;
+                end
+
+                WAIT: begin
+                    if (count == 4'(WAIT_CYCLES - 1)) begin
+                        count <= '0;
+                        votes <= '0;
+                        trial <= '0;
+                        trim <= 6'b100000;
+                        state <= TRIAL;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                TRIAL: begin
+                    if (count >= 4'(FIRST_VOTE) && count < 4'(TRIAL_CYCLES - 1)) begin
+                        votes <= votes + 4'(vote);
+                    end
+
+                    if (count == 4'(TRIAL_CYCLES - 1)) begin
+                        count <= '0;
+                        votes <= '0;
+                        trial <= trial + 1'b1;
+
+                        // drop the trial bit on overshoot, then set the next one
+                        if (trial == 3'd6) begin
+                            if (!keep) half <= 1'b0;
+
+                            // load the threshold a cycle ahead of done, so that
+                            // its settling glitch cannot count as a stop pulse
+                            cal <= 1'b0;
+                            thr <= thr_set;
+                            state <= FINISH;
+                        end else begin
+                            if (!keep) trim[5 - trial] <= 1'b0;
+                            if (trial == 3'd5) half <= 1'b1;
+                            else trim[4 - trial] <= 1'b1;
+                        end
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                FINISH: begin
+                    thr <= thr_set;
+                    done <= 1'b1;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

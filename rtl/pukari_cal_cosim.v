@@ -1,0 +1,23 @@
+// Co-simulation top for d_cosim
+
+`timescale 1ns / 1ps
+
+// vlnggen reorders ports, so the top has one input and one output vector
+module pukari_cal_cosim (
+    input  wire [8:0]  din,
+    output wire [14:0] dout
+);
+
+    pukari_cal cal (
+        .clk    (din[0]),
+        .rst_n  (din[1]),
+        .comp   (din[2]),
+        .thr_set(din[8:3]),
+        .trim   (dout[5:0]),
+        .half   (dout[6]),
+        .thr    (dout[12:7]),
+        .cal    (dout[13]),
+        .done   (dout[14])
+    );
+
+endmodule

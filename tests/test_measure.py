@@ -1,0 +1,208 @@
+"""Tests of the bench waveform measurements."""
+
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+VDD = 1.8
+CASES = os.path.join(HERE, "cases")
+
+
+def write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
+def channel(times, done_at, stop_edges, drive=None, extra=None):
+    """Samples of done, stop and the comparator inputs at the given times."""
+    rows = []
+    for t in times:
+        done = VDD if t >= done_at else 0.0
+        level = sum(1 for edge in stop_edges if t >= edge) % 2
+        positive = 1.2 + (drive(t) / 2 if drive else 0.0)
+        negative = 1.2 - (drive(t) / 2 if drive else 0.0)
+        row = [t, level * VDD, done, positive, negative]
+        if extra:
+            row.append(extra(t))
+        rows.append(row)
+    return rows
+
+
+def grid(stop, step):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+NAMES = ["time", "v(stop)", "v(done)", "v(xdut.cmp_p)", "v(xdut.cmp_n)"]
+
+
+def test_crossings_find_each_direction():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 2, 0, 2, 0]
+    assert measure.crossings(time, values, 1.0) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, values, 1.0, rising=False) == pytest.approx([1.5, 3.5])
+    assert measure.crossings(time, values, 1.0, start=1.0) == pytest.approx([2.5])
+
+
+def test_mean_between_is_a_time_average():
+    time = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 2.0, 2.0, 6.0]
+    assert measure.mean_between(time, values, 1.0, 2.0) == pytest.approx(2.0)
+    assert measure.mean_between(time, values, 2.0, 4.0) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(time, values, 3.0, 5.0)
+
+
+def test_detect_counts_only_pulses_after_done(tmp_path):
+    times = grid(12e-6, 1e-9)
+    # one pulse during calibration, then two after done
+    edges = [5e-6, 5.02e-6, 10.5e-6, 10.52e-6, 11e-6, 11.01e-6]
+    path = write(tmp_path / "detect.dat", NAMES, channel(times, 9.8e-6, edges))
+    figures = measure.detect(measure.read_wrdata(path), VDD)
+    assert figures["stop_pulses"] == 2
+    assert figures["done_us"] == pytest.approx(9.8, abs=0.002)
+
+
+def test_detect_counts_rising_edges_not_falling(tmp_path):
+    times = grid(12e-6, 1e-9)
+    # stop is high when done rises, falls, then fires once
+    edges = [9.7e-6, 10.0e-6, 10.5e-6, 10.52e-6]
+    path = write(tmp_path / "detect.dat", NAMES, channel(times, 9.8e-6, edges))
+    assert measure.detect(measure.read_wrdata(path), VDD)["stop_pulses"] == 1
+
+
+def test_detect_fails_without_done():
+    data = measure.read_wrdata(os.path.join(CASES, "no_done.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.detect(data, VDD)
+
+
+def ramp_case(tmp_path, idle, residual):
+    """Drive ramps up from idle after 10.5 us; stop flips once the drive has risen by residual."""
+    slope = 7e3  # V/s, 7 mV/us
+
+    def drive(t):
+        return idle + max(0.0, t - 10.5e-6) * slope
+
+    flip = 10.5e-6 + residual / slope
+    times = grid(13e-6, 2e-9)
+    return write(tmp_path / "trim.dat", NAMES, channel(times, 9.8e-6, [flip], drive))
+
+
+def test_trim_residual_and_time(tmp_path):
+    path = ramp_case(tmp_path, -0.0015, 0.002)
+    figures = measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
+    assert figures["residual_mv"] == pytest.approx(2.0, abs=0.02)
+    assert figures["residual_signed_mv"] > 0
+    assert figures["cal_time_us"] == pytest.approx(8.8, abs=0.002)
+
+
+def test_trim_takes_the_first_flip_in_either_direction(tmp_path):
+    times = grid(17e-6, 2e-9)
+
+    def drive(t):
+        if t < 10.5e-6:
+            return 0.0
+        if t < 12.5e-6:
+            return (t - 10.5e-6) * 7e3
+        return 0.014 - (t - 12.5e-6) * 7e3
+
+    # stop starts high and falls on the way down, 3 mV below idle
+    falling = 12.5e-6 + 0.017 / 7e3
+    rows = channel(times, 9.8e-6, [0.5e-6, falling], drive)
+    path = write(tmp_path / "trim.dat", NAMES, rows)
+    figures = measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
+    assert figures["residual_signed_mv"] == pytest.approx(-3.0, abs=0.05)
+
+    # a rising flip at 1 mV comes first and wins over a falling one later
+    rising = 10.5e-6 + 0.001 / 7e3
+    rows = channel(times, 9.8e-6, [rising, falling], drive)
+    path = write(tmp_path / "trim2.dat", NAMES, rows)
+    figures = measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
+    assert figures["residual_signed_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_trim_fails_when_stop_never_flips(tmp_path):
+    times = grid(13e-6, 2e-9)
+    path = write(tmp_path / "trim.dat", NAMES, channel(times, 9.8e-6, []))
+    with pytest.raises(measure.MeasureError):
+        measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
+
+
+def test_power_from_supply_current(tmp_path):
+    times = grid(12e-6, 5e-9)
+    rows = [[t, 0.0, VDD if t > 9.8e-6 else 0.0, -4e-3 if t > 9.9e-6 else -1e-3] for t in times]
+    path = write(tmp_path / "power.dat", ["time", "v(stop)", "v(done)", "i(vdd)"], rows)
+    figures = measure.power(measure.read_wrdata(path), VDD, 1.0)
+    assert figures["power_mw"] == pytest.approx(7.2, rel=1e-3)
+
+    rows = [[t, 0.0, VDD if t > 9.8e-6 else 0.0, 4e-3] for t in times]
+    path = write(tmp_path / "wrong_sign.dat", ["time", "v(stop)", "v(done)", "i(vdd)"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.power(measure.read_wrdata(path), VDD, 1.0)
+
+
+def test_overload_recovery_and_pulses(tmp_path):
+    times = grid(11.6e-6, 1e-9)
+
+    def drive(t):
+        # baseline 2 mV, then a tail that is 3 mV above it 1 us after the echo
+        if t < 10.5e-6:
+            return 0.002
+        return 0.002 + 0.4 * math.exp(-(t - 10.5e-6) / 0.1e-6) + 0.003
+
+    def common(t):
+        return 0.9 if t < 10.5e-6 else 0.9 + 0.004
+
+    rows = channel(times, 9.8e-6, [10.51e-6, 10.56e-6], drive, common)
+    path = write(tmp_path / "overload.dat", NAMES + ["in_cm"], rows)
+    figures = measure.overload(measure.read_wrdata(path), VDD, 10.5)
+    assert figures["stop_pulses"] == 1
+    assert figures["recovery_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["in_cm_shift_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat"])
+def test_damaged_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name))
+
+
+def test_missing_file_and_column_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.dat"))
+    data = measure.read_wrdata(os.path.join(CASES, "no_done.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.power(data, VDD, 1.0)
+
+
+def test_main_exits_non_zero_on_a_bad_file(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status = measure.main(["detect", "--data", os.path.join(CASES, "garbled.dat")])
+    assert status == 1
+    assert "not numeric" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    times = grid(12e-6, 1e-9)
+    path = write(tmp_path / "detect.dat", NAMES, channel(times, 9.8e-6, [10.5e-6, 10.52e-6]))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["detect"]) == 0
+    assert "stop_pulses = 1" in capsys.readouterr().out
+
+
+def test_main_needs_the_supply(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    times = grid(12e-6, 1e-9)
+    path = write(tmp_path / "detect.dat", NAMES, channel(times, 9.8e-6, []))
+    assert measure.main(["detect", "--data", path]) == 1
