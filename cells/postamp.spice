@@ -12,9 +12,9 @@ XMpref pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 p
 XMpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; reference for Mpsrc, 20 uA
 
 * input filter
-XRsp inp fin_p vss sky130_fd_pr__res_high_po w=2 l=19 ; 3.3 kOhm, 10 nV/rtHz differential with Rsn
-XRsn inn fin_n vss sky130_fd_pr__res_high_po w=2 l=19 ; matched to Rsp
-XCcalp fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=108 l=108 ; 23 pF, 2 MHz with Rs while cal is high
+XRsp inp fin_p vss sky130_fd_pr__res_high_po w=2 l=38 ; 6.6 kOhm, 1 MHz with Ccal while cal is high
+XRsn inn fin_n vss sky130_fd_pr__res_high_po w=2 l=38 ; matched to Rsp
+XCcalp fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=108 l=108 ; 23 pF, 1 MHz with Rs while cal is high
 XCcaln fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=108 l=108 ; matched to Ccalp
 XMcalp bot_p cal vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; about 100 Ohm on, small against Rs
 XMcaln bot_n cal vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; matched to Mcalp
@@ -29,8 +29,8 @@ XRt1b src1n vss vss sky130_fd_pr__res_high_po w=2 l=24.6 ; matched to Rt1a
 XRdeg1 src1p src1n vss sky130_fd_pr__res_high_po w=2 l=12.5 ; 2.2 kOhm, gain 3.74 against RL1
 XRL1a vdd mid_n vss sky130_fd_pr__res_high_po w=2 l=36 ; 6.2 kOhm, 0.56 V drop, sets the trim LSB
 XRL1b vdd mid_p vss sky130_fd_pr__res_high_po w=2 l=36 ; matched to RL1a
-XCmidp vss mid_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.54 pF gate, pole near 26 MHz
-XCmidn vss mid_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Cmidp
+XCmidp vss mid_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.23 pF gate, with the Rs pole ahead of stage 1 centres the band
+XCmidn vss mid_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Cmidp
 
 * stage 2
 * The loads form 8.2 kOhm to 0.3 vdd, so the output common mode moves with only 0.3 of the
