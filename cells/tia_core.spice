@@ -3,12 +3,23 @@
 .subckt tia_core vdd vss inp inn outp outn ibias
 
 * bias reference and pfet mirror
-XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA reference diode
-XMsink pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into the pfet diode
-XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide so that Mrefsrc stays saturated at 1.62 V
+* The reference diode feeds only the pfet mirror. The tail gets its own short diode from a pfet
+* copy, so the reference can be long and quiet without upsetting the 1:40 tail ratio.
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 uA reference diode, long for low 1/f noise on vref
+XMsink pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 1:1 copy of Mbias into the pfet diode
+XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; wide so that Mrefsrc stays saturated at 1.62 V, short to keep pbias fast at power-up
+
+* filter the pfet gate line for vref and the common-mode feed
+* Rpbf works against the 1.7 pF of gate on pbf for at most 150 ns. Adding capacitance here slows
+* power-up, because only Msink's 10 uA pulls the line down.
+XRpbf pbias pbf vss sky130_fd_pr__res_high_po w=1 l=205 ; 67 kOhm
+
+* tail reference
+XMtfeed tref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 40 uA, four Mpdiode units
+XMtref tref tref vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 ; Mtail1 length, trimmed for 1.6 mA against the tail's low Vds
 
 * input stage
-XMtail1 src ibias vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; 1.6 mA, saturated at 0.16 V
+XMtail1 src tref vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; 1.6 mA, saturated at 0.16 V
 XM1a c1a inp src vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; 14 mS at 0.75 mA for the noise budget
 XM1b c1b inn src vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to M1a
 XMc1a x1a vcas c1a vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; keeps Cgd of M1a out of the input capacitance
@@ -30,15 +41,18 @@ XCc outp outn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; 0.83 pF, places the sec
 * Mcmsense shares the input pair's source, so its share of the tail current compares the input
 * common mode with vref without any resistor on the inputs. Its noise reaches the pair as common mode.
 XMcmsense cmgate vref src vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; M1a fingers, takes about 58 uA of the tail
-XMcmfeed cmgate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 80 uA, leaves about 21 uA for Mcmdiode
+XMcmfeed cmgate pbf vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; 80 uA, leaves about 21 uA for Mcmdiode
 XMcmdiode cmgate cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirrors into Mtail2
 
 * common-mode reference and cascode bias, a replica of the input device over 0.19 V
-XMrefsrc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 20 uA
+XMrefsrc vcas pbf vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 nf=4 ad=4.466 as=6.699 pd=31.96 ps=47.94 ; about 20 uA, trimmed to hold the input common mode under 1 V at ss_cold
 XRcas vcas vref vss sky130_fd_pr__res_high_po w=1 l=46 ; 15 kOhm, 0.3 V over vref for the cascode gate
 XMreplica vref vref vrep vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.25 nf=1 ad=2.581 as=2.581 pd=18.38 ps=18.38 ; current density of M1a
 XRrep vrep vss vss sky130_fd_pr__res_high_po w=1 l=29 ; 9.5 kOhm, 0.19 V of tail headroom
-XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vref through overload
+* The input common mode follows vref, and the mismatch between the APD and the dummy turns its
+* noise into signal. Cvref sets a pole near 1.1 MHz at ss_hot with the 15 kOhm at vref. Keep it
+* at or below 150 ns at every corner because power-up and overload recovery wait on it.
+XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7.3 pF, filters the bias noise on vref
 XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
 
 * estimated wire loads

@@ -64,3 +64,106 @@ and loaded the threshold on the same clock edge. The threshold DAC's switching
 glitch fired the comparator for a few hundred picoseconds just after done
 rose. The logic now loads the threshold together with dropping cal, one cycle
 ahead of done, and the detect bench at ff_cold counts one pulse.
+
+Post-amplifier gain of 8
+------------------------
+
+The first post-amplifier gave a gain of 8 instead of 14 (``postamp_ac``, tt).
+The input devices' sources sit above the bulk, so body effect scales the
+degeneration by about 1.35. Both degeneration resistors were cut by about a
+third.
+
+Comparator common mode following the supply
+-------------------------------------------
+
+With stage 2 loaded to vdd, the post-amplifier's output common mode moved
+0.36 V over the supply range, as wide as the comparator's whole input window.
+The stage-2 loads now go to a Thevenin point near 0.3 vdd, with pfet sources
+carrying most of the load current.
+
+Post-amplifier tail noise and mirror ratio
+------------------------------------------
+
+The stage-1 tails made large 1/f noise and were lengthened to 4 um, while the
+bias diode stayed at 2 um, which shifted the mirror ratio and dropped the mid
+common mode by 120 mV. Every mirror in the block is now 4 um long. Denser
+tails then left saturation at ss_cold, so two thirds of the stage-1 current
+moved into resistors to vss instead, which took the noise from 20 to
+17.5 nV/rtHz. That made the mid common mode follow the input common mode, so
+the current sinks were cut to 30 uA to keep stage 2's tails saturated.
+
+Post-amplifier offset from the pfet sources
+-------------------------------------------
+
+The stage-2 pfet sources at 1 um length gave about 20 mV of output offset
+sigma, because their 180 uA flows straight into the loads. At 4 um the offset
+fell to 17 mV.
+
+Trim reach short at ss_hot
+--------------------------
+
+One of the 40 mismatch samples reached only 148.4 mV with the trim DAC at
+ss_hot (``offset``, offset_range). The trim DAC's reference diode went from 93
+to 86 unit fingers, which raises the unit current by 8 %, and the worst sample
+now reaches 167 mV.
+
+Bias outputs low at ss_cold
+---------------------------
+
+The bias tree's outputs were 4 to 5 % low at ss_cold (``bias_dc``). A long
+pfet needs 1.24 V of source-gate voltage there, so the nfet copy that feeds
+the pfet diode sat near triode. The nfet reference and copy were lengthened
+to 8 um and the pfets widened, and the worst error is now 2.6 %.
+
+Comparator output stage in triode at ss_cold
+--------------------------------------------
+
+Stage 3's output common mode, vdd less 0.25 V, left no room for the pfet
+diodes of the differential-to-CMOS stage at 1.62 V and -40 C. Stage 3 now
+drops 0.48 V in an 8 kOhm load, and the diodes use 0.15 um pfets for their
+lower threshold.
+
+Comparator trip point and gain at ff_cold
+-----------------------------------------
+
+At ff_cold the comparator tripped at -0.23 mV and -1 mV left its output at 8 %
+of the supply, from channel-length modulation in the short pfet mirror. The
+nfet mirror was lengthened to 1 um and the inverter sized so that its
+threshold sits near the diode voltage. The trip point is now within 0.1 mV at
+every corner. At the fast, hot, 1.62 V crossing the gain of the three stages
+fell to 30, and the first two stages' loads went from 5 to 6 kOhm.
+
+Vote noise
+----------
+
+The comparator-input noise while cal is high must stay at or below 1.5 mV,
+so that eight votes resolve half an LSB. Three attempts are recorded, each
+from the ``noise`` bench (cal_noise_mv) at the four corners.
+
+1. First cut, Ccal band near 2 MHz: 1.94 mV at tt, 2.82 mV at ss_cold. The
+   thermal noise of both Rf within the band gave about 1.4 mV at tt. At the
+   cap corners, the TIA core's bias and reference noise moved the input
+   common mode, and the mismatch between the bench's 3.5 pF APD and pad and
+   the MIM dummy turned that into differential current.
+2. Rs doubled to 6.6 kOhm for a 1 MHz band, with stage 1's band-limit
+   capacitance cut to keep the channel bandwidth centred (13.3 to 17.3 MHz):
+   1.59 mV at tt, 1.98 mV at ss_cold.
+3. The TIA core's reference diode and pfet mirror made long, the tail fed
+   from its own short diode, and vref and the pfet gate line filtered at
+   time constants of at most 150 ns: 1.51 to 1.59 mV over the four corners.
+   The channel noise also fell, to 4.3 to 5.6 nA.
+
+With a perfectly matched dummy the figure still reads 1.59 mV at tt. What is
+left is Rf, the input pair's 1/f noise within the band, and the
+post-amplifier's own noise after Ccal, which no band limit ahead of stage 1
+removes. The row stays pending with its best figure.
+
+TIA tail current after the bias change
+--------------------------------------
+
+A long reference diode (4 um) mirrored straight into the 0.5 um tail cut the
+tail from 1.6 to 0.33 mA, because the threshold voltage depends on length.
+The tail now takes its gate from its own 0.5 um diode, fed 40 uA by a pfet
+copy, with its width trimmed for the tail's low drain voltage. The first
+filter on vref and on the pfet gate line held 173 ns at ss_hot, so both were
+cut to stay under 150 ns.

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was drawn, by reviewers who
+worked concrete cases through it by hand. A second review of the plan added
+two cases (R1 and R2). This table keeps each failing case, its severity, the
+fix and the run that covers it. A run named here is a bench of
+``signoff/pukari.toml``, run by ``signoff run`` at the corners that its rows
+name. Figures are those of the run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - A search that keeps a bit when the votes show a sign change walks a
+       +20 mV offset to code 0 and a -20 mV offset to code 63.
+     - A bit is kept when five or more of its eight votes still show the
+       comparator on its code-zero side (stop low), so a trial that did not
+       overshoot stays.
+     - ``trim`` (residual_offset, 21 nA input, transistors with the logic in
+       d_cosim) and ``trim_search`` (residual_offset_mismatch, 40 samples at
+       ss_cold and ss_hot). The logic bench with a known offset of each sign
+       is pending.
+   * - 2
+     - serious
+     - A half-LSB unit that is on during the search and off after leaves up
+       to 1.5 LSB when its sign is wrong.
+     - The half unit is tried as a seventh trial after b0, with the same
+       settle, vote and keep rule, and stays as decided.
+     - ``trim`` and ``trim_search``. The logic bench case between two codes is
+       pending.
+   * - 3
+     - serious
+     - Eight votes in the full channel noise (about 6 mV rms at the
+       comparator) cannot resolve half an LSB.
+     - cal switches Ccal in ahead of post-amplifier stage 1, which narrows the
+       path to about 1 MHz while the trim DAC, injected after it, settles at
+       full speed.
+     - ``noise`` prints cal_noise_mv, judged by the project's row
+       vote_noise, which reads 1.51 to 1.59 mV and is pending (see R2). The
+       model's 200-sample residual is pending.
+   * - 4
+     - serious
+     - With no input common-mode loop, a 20 uA echo leaves the inputs to
+       recover through Rf times C_T, and the dummy's cap mismatch leaks
+       4.6 to 5.5 mV into the comparator input 1 us later.
+     - The TIA core senses its input common mode with a device that shares
+       the input pair's source, against a replica reference, and drives the
+       output common mode. One microsecond after the echo the input common
+       mode is within 0.003 mV of its rest value at every corner.
+     - ``overload`` (overload_recovery at every corner, and in_cm_mv,
+       in_cm_shift_mv printed) and ``stability`` (cmfb_phase_margin).
+   * - 5
+     - serious
+     - With the search starting 0.3 us after reset release, the MSB votes
+       at ss_cold see tens of mV of settling drift.
+     - Eight start-wait cycles after the reset synchroniser, with cal high.
+       Every whole-channel bench ramps the supply over 1 us and releases
+       reset at the end of the ramp.
+     - ``trim`` (calibration_time). The transient trim over ten mismatch
+       samples at ss_cold and ss_hot is a make target that is pending.
+   * - 6
+     - serious
+     - Post-amplifier gain from gm times a load falls to 0.60 to 0.66 MOhm of
+       transimpedance where slow transistors meet low resistors.
+     - Both post-amplifier stages take their gain from res_high_po ratios
+       (source degeneration against the loads).
+     - ``ac`` (transimpedance at every corner). The crossings run is pending.
+   * - 7
+     - serious
+     - Poles that all move with R times C spread the bandwidth from 11.3 to
+       23.6 MHz.
+     - Rf = 100 kOhm with the TIA loop near 34 MHz and Q near 0.7, and the
+       post-amplifier poles from res_high_po against nfet gate capacitance.
+     - ``ac`` (bandwidth at every corner). The crossings run is pending.
+   * - 8
+     - minor
+     - A 20 ns trim settling rule leaves 0.22 LSB after an MSB step.
+     - The trim DAC injects at stage 1's loads, after Ccal, and its MSB step
+       settles to 0.5 mV within 60 ns at every corner (``idac6_step`` block
+       bench), ahead of the first vote 100 ns after the step.
+     - ``trim`` (residual_offset).
+   * - 9
+     - minor
+     - A 45 degree TIA phase margin rings after saturation enough to fire a
+       second stop pulse.
+     - The TIA loop is designed for 60 degrees or more at ff_cold. The row
+       stays at 45 degrees.
+     - ``stability`` (tia_phase_margin, overshoot_pct printed) and
+       ``overload`` (overload_pulses).
+   * - 10
+     - minor
+     - Noise taken at code zero reads low, so the threshold lands near
+       3.6 sigma.
+     - The detect benches take the noise at mid-scale trim and round the
+       threshold code up.
+     - ``detect`` and ``detect_weak`` (see R1).
+   * - 11
+     - minor
+     - With nominal devices the transient trim has almost no offset to
+       cancel.
+     - The trim bench adds 21 nA of DC input current, about 30 mV at the
+       comparator input.
+     - ``trim`` (residual_offset).
+   * - R1
+     - serious
+     - No run measures the threshold, so detect passes with a threshold far
+       below five times the noise (ngspice transients are noiseless).
+     - Each detect and overload run measures the comparator-input shift of
+       the threshold DAC in DC at its own corner, takes the smallest code
+       whose shift is at least five times the output rms noise, and stops
+       with no figure when no code reaches it.
+     - Project rows detect_threshold and overload_threshold (thr_sigmas at
+       least 5, at every corner).
+   * - R2
+     - serious
+     - With vote noise near 1.5 mV a trial 1.4 mV short of balance is dropped
+       in 3.6 % of resets and leaves 4 mV or more. The first cut measured
+       1.9 to 2.8 mV with cal high, so the case held.
+     - Three attempts are recorded under Vote noise in the design failures:
+       the calibration band narrowed from 2 MHz to 1 MHz, then the TIA core's
+       bias and reference made quiet. The figure is now 1.51 to 1.59 mV. What
+       is left is Rf, the input pair and the post-amplifier's own noise after
+       Ccal. The quarter-LSB centring step is not built.
+     - Project row vote_noise (at most 1.5 mV at every corner), pending with
+       its best figure.
