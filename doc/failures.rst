@@ -17,7 +17,7 @@ TIA common-mode loop out of headroom
 ------------------------------------
 
 The first common-mode loop compared the input pair's source node (0.18 V) with
-a 0.19 V reference in a PMOS pair. Its source-gate voltage of about 1.2 V left
+a 0.19 V reference in a PMOS pair (``tia_ac``, ss_cold). Its source-gate voltage of about 1.2 V left
 roughly 70 mV across its tail at 1.62 V. It was replaced by a sense device
 that shares the input pair's source, against a replica of the input device.
 
@@ -77,7 +77,7 @@ Comparator common mode following the supply
 -------------------------------------------
 
 With stage 2 loaded to vdd, the post-amplifier's output common mode moved
-0.36 V over the supply range, as wide as the comparator's whole input window.
+0.36 V over the supply range (``postamp_ac`` at the four corners), as wide as the comparator's whole input window.
 The stage-2 loads now go to a Thevenin point near 0.3 vdd, with pfet sources
 carrying most of the load current.
 
@@ -89,7 +89,7 @@ bias diode stayed at 2 um, which shifted the mirror ratio and dropped the mid
 common mode by 120 mV. Every mirror in the block is now 4 um long. Denser
 tails then left saturation at ss_cold, so two thirds of the stage-1 current
 moved into resistors to vss instead, which took the noise from 20 to
-17.5 nV/rtHz. That made the mid common mode follow the input common mode, so
+17.5 nV/rtHz (``postamp_noise``, tt). That made the mid common mode follow the input common mode, so
 the current sinks were cut to 30 uA to keep stage 2's tails saturated.
 
 Post-amplifier offset from the pfet sources
@@ -97,7 +97,8 @@ Post-amplifier offset from the pfet sources
 
 The stage-2 pfet sources at 1 um length gave about 20 mV of output offset
 sigma, because their 180 uA flows straight into the loads. At 4 um the offset
-fell to 17 mV.
+fell to 17 mV. Both figures come from a 12-sample mismatch run of the
+post-amplifier at ss_cold whose deck was not kept.
 
 Trim reach short at ss_hot
 --------------------------
@@ -126,12 +127,12 @@ lower threshold.
 Comparator trip point and gain at ff_cold
 -----------------------------------------
 
-At ff_cold the comparator tripped at -0.23 mV and -1 mV left its output at 8 %
+At ff_cold the comparator tripped at -0.23 mV (``comparator_dc``) and -1 mV left its output at 8 %
 of the supply, from channel-length modulation in the short pfet mirror. The
 nfet mirror was lengthened to 1 um and the inverter sized so that its
 threshold sits near the diode voltage. The trip point is now within 0.1 mV at
 every corner. At the fast, hot, 1.62 V crossing the gain of the three stages
-fell to 30, and the first two stages' loads went from 5 to 6 kOhm.
+fell to 30 (``comparator_ac`` at that crossing, run outside the lock's corners), and the first two stages' loads went from 5 to 6 kOhm.
 
 Vote noise
 ----------
@@ -162,8 +163,9 @@ TIA tail current after the bias change
 --------------------------------------
 
 A long reference diode (4 um) mirrored straight into the 0.5 um tail cut the
-tail from 1.6 to 0.33 mA, because the threshold voltage depends on length.
+tail from 1.6 to 0.33 mA (operating point of the ``noise`` deck, tt), because the threshold voltage depends on length.
 The tail now takes its gate from its own 0.5 um diode, fed 40 uA by a pfet
 copy, with its width trimmed for the tail's low drain voltage. The first
-filter on vref and on the pfet gate line held 173 ns at ss_hot, so both were
+filter on vref and on the pfet gate line held 173 ns at ss_hot (from the
+node impedance and capacitance at the ``noise`` deck's operating point), so both were
 cut to stay under 150 ns.
