@@ -39,42 +39,20 @@ let vd_centre = ($vd_below + v(xdut.cmp_p) - v(xdut.cmp_n))/2
 set vd_centre = "$&vd_centre"
 
 * find the comparator input at which stop flips, at code 32
-set low_current = -200e-9
-set high_current = 200e-9
-repeat 20
-  let middle = ($low_current + $high_current)/2
-  set middle = "$&middle"
-  alter iextra dc = $middle
-  op
-  if v(stop) > half_supply
-    set high_current = $middle
-  else
-    set low_current = $middle
-  end
-end
-let reach = 199e-9
-if $high_current > reach
-  echo "error: stop does not flip within 200 nA of input current"
-  quit 1
-end
-if $low_current < -reach
-  echo "error: stop does not flip within -200 nA of input current"
-  quit 1
-end
-let middle = ($low_current + $high_current)/2
-set middle = "$&middle"
-alter iextra dc = $middle
-op
-let vd_flip = v(xdut.cmp_p) - v(xdut.cmp_n)
+set flip_reach = 200e-9
+set flip_steps = 20
+.endc
+.include $ROOT/benches/flip.inc
 
+.control
 let up_mv = ($vd_top - $vd_centre)*1000
 let down_mv = ($vd_centre - $vd_bottom)*1000
 let range_mv = up_mv
 if down_mv < up_mv
   let range_mv = down_mv
 end
-let pretrim_mv = abs($vd_centre - vd_flip)*1000
-let pretrim_signed_mv = ($vd_centre - vd_flip)*1000
+let pretrim_mv = abs($vd_centre - $flip_vd)*1000
+let pretrim_signed_mv = ($vd_centre - $flip_vd)*1000
 echo "reach_up_mv = $&up_mv"
 echo "reach_down_mv = $&down_mv"
 echo "range_mv = $&range_mv"

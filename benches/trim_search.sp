@@ -21,38 +21,18 @@ foreach pin vf_trim5 vf_trim4 vf_trim3 vf_trim2 vf_trim1 vf_trim0 vf_half
 end
 alter vf_cal dc = 0
 
-* find the extra input current that flips stop; variables outlive each op's plot
+* measure the comparator input at idle
 op
 let vd_idle = v(xdut.cmp_p) - v(xdut.cmp_n)
 set vd_idle = "$&vd_idle"
-set low_current = -40e-9
-set high_current = 40e-9
-repeat 18
-  let middle = ($low_current + $high_current)/2
-  set middle = "$&middle"
-  alter iextra dc = $middle
-  op
-  if v(stop) > half_supply
-    set high_current = $middle
-  else
-    set low_current = $middle
-  end
-end
-let reach = 39.9e-9
-if $high_current > reach
-  echo "error: stop does not flip within 40 nA of extra input current"
-  quit 1
-end
-if $low_current < -reach
-  echo "error: stop does not flip within -40 nA of extra input current"
-  quit 1
-end
-let middle = ($low_current + $high_current)/2
-set middle = "$&middle"
-alter iextra dc = $middle
-op
-let residual_mv = abs(v(xdut.cmp_p) - v(xdut.cmp_n) - $vd_idle)*1000
-let flip_na = $middle*1e9
+set flip_reach = 40e-9
+set flip_steps = 18
+.endc
+.include $ROOT/benches/flip.inc
+
+.control
+let residual_mv = abs($flip_vd - $vd_idle)*1000
+let flip_na = $flip_current*1e9
 echo "flip_current_na = $&flip_na"
 echo "residual_mv = $&residual_mv"
 .endc

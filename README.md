@@ -149,7 +149,9 @@ The benches are plain ngspice decks in `benches/`. The whole-channel benches
 include `benches/channel.inc`, which ramps the supply over 1 us, releases
 reset at the end of the ramp and runs the logic beside the transistors through
 d_cosim. The detect and overload benches include `benches/threshold.inc`,
-which sets the threshold code from the run's own noise.
+which sets the threshold code from the run's own noise. The DC searches of
+the trim_search and offset benches include `benches/flip.inc`, which finds the
+input current that flips stop.
 
 ## Pending
 
