@@ -148,7 +148,8 @@ def overload(data, vdd, echo_us):
     """Stop pulses of the large echo and the recovery 1 us after it."""
     time = column(data, "time")
     echo = echo_us * 1e-6
-    done_time(data, vdd)
+    if done_time(data, vdd) >= echo - 0.2e-6:
+        raise MeasureError("calibration had not finished before the echo and its baseline")
     drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
     common = column(data, "in_cm")
     before = mean_between(time, drive, echo - 0.2e-6, echo - 0.05e-6)

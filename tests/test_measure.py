@@ -171,6 +171,14 @@ def test_overload_recovery_and_pulses(tmp_path):
     assert figures["in_cm_shift_mv"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_overload_fails_when_the_echo_comes_before_done(tmp_path):
+    times = grid(11.6e-6, 1e-9)
+    rows = channel(times, 10.6e-6, [10.51e-6, 10.56e-6], None, lambda t: 0.9)
+    path = write(tmp_path / "overload.dat", NAMES + ["in_cm"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.overload(measure.read_wrdata(path), VDD, 10.5)
+
+
 @pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat"])
 def test_damaged_files_fail(name):
     with pytest.raises(measure.MeasureError):
