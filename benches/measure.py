@@ -106,12 +106,14 @@ def detect(data, vdd):
     return {"stop_pulses": len(pulses), "done_us": finished * 1e6}
 
 
-def trim(data, vdd, supply_us, ramp_us):
+def trim(data, vdd, supply_us, ramp_us, reach_mv=None):
     """Calibration time, and the residual offset found by the slow input ramp.
 
-    The ramp adds input current after calibration. The residual is the change
-    of the comparator input between idle and the first flip of stop, which is
-    the extra input current times the transimpedance.
+    The ramp adds input current after calibration, first up for 2 us, then
+    down for 4 us. The residual is the change of the comparator input between
+    idle and the first flip of stop, which is the extra input current times
+    the transimpedance. With reach_mv, the ramp must move the comparator input
+    at least that far each way.
     """
     time = column(data, "time")
     finished = done_time(data, vdd)
@@ -121,6 +123,11 @@ def trim(data, vdd, supply_us, ramp_us):
     stop = column(data, "v(stop)")
     drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
     idle = mean_between(time, drive, ramp_start - 0.3e-6, ramp_start)
+    if reach_mv is not None:
+        up = (value_at(time, drive, ramp_start + 2e-6) - idle) * 1e3
+        down = (idle - value_at(time, drive, ramp_start + 6e-6)) * 1e3
+        if min(up, down) < reach_mv:
+            raise MeasureError(f"the ramp moved the comparator input by only +{up:.1f} and -{down:.1f} mV")
     flips = crossings(time, stop, vdd / 2, True, ramp_start) + crossings(time, stop, vdd / 2, False, ramp_start)
     if not flips:
         raise MeasureError("stop never flipped during the ramp, so the residual exceeds its reach")
@@ -165,6 +172,77 @@ def overload(data, vdd, echo_us):
     }
 
 
+def settle_time(time, values, start, band):
+    """Time after start at which values last leave a band about their final value.
+
+    The final value is the mean of the last 0.3 us, which must itself lie
+    within the band, so that a run still moving at its end gives no figure.
+    """
+    end = time[-1]
+    if end - start <= 0.3e-6:
+        raise MeasureError("the run ends less than 0.3 us after the ramp")
+    final = mean_between(time, values, end - 0.3e-6, end)
+    if any(abs(v - final) > band for t, v in zip(time, values) if t >= end - 0.3e-6):
+        raise MeasureError("still moving in the last 0.3 us of the run")
+    last = start
+    for t, v in zip(time, values):
+        if t > start and abs(v - final) > band:
+            last = t
+    return last - start, final
+
+
+def startup(data, vdd, supply_us, lsb_mv):
+    """Settling of the TIA output common mode and the comparator input after the ramp.
+
+    Both must settle to a tenth of the trim LSB. A block that has not started
+    (TIA common mode or post-amplifier out of its range, comparator input or
+    stop on the wrong side at code zero) gives no figure.
+    """
+    if not 1.0 <= lsb_mv <= 20.0:
+        raise MeasureError(f"trim LSB of {lsb_mv:g} mV is outside 1 to 20 mV")
+    time = column(data, "time")
+    start = supply_us * 1e-6
+    band = lsb_mv / 10 * 1e-3
+    tia_cm = [(p + n) / 2 for p, n in zip(column(data, "v(xdut.tia_p)"), column(data, "v(xdut.tia_n)"))]
+    mid_cm = [(p + n) / 2 for p, n in zip(column(data, "v(xdut.mid_p)"), column(data, "v(xdut.mid_n)"))]
+    drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
+    tia_time, tia_final = settle_time(time, tia_cm, start, band)
+    cmp_time, cmp_final = settle_time(time, drive, start, band)
+    mid_final = mean_between(time, mid_cm, time[-1] - 0.3e-6, time[-1])
+    stop_final = column(data, "v(stop)")[-1]
+    if not 0.5 <= tia_final <= vdd - 0.3:
+        raise MeasureError(f"TIA output common mode settles at {tia_final:.3f} V, so the TIA did not start")
+    if not 0.4 <= mid_final <= vdd - 0.2:
+        raise MeasureError(f"post-amplifier common mode settles at {mid_final:.3f} V, so it did not start")
+    if cmp_final >= 0 or stop_final > 0.1 * vdd:
+        raise MeasureError("comparator input or stop is not low at code zero, so a block did not start")
+    return {
+        "tia_cm_settle_us": tia_time * 1e6,
+        "cmp_settle_us": cmp_time * 1e6,
+        "tia_cm_v": tia_final,
+        "cmp_final_mv": cmp_final * 1e3,
+        "band_mv": band * 1e3,
+    }
+
+
+def logged_figure(path, name):
+    """A figure that the deck printed to its run log as 'name = value'."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no run log {path}")
+    found = None
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split()
+            if len(parts) == 3 and parts[0] == name and parts[1] == "=":
+                try:
+                    found = float(parts[2])
+                except ValueError:
+                    raise MeasureError(f"{name} in {path} is not a number") from None
+    if found is None:
+        raise MeasureError(f"{path} does not print {name}")
+    return found
+
+
 def supply_voltage():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:
@@ -177,12 +255,14 @@ def supply_voltage():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["detect", "trim", "power", "overload"])
+    parser.add_argument("bench", choices=["detect", "trim", "power", "overload", "startup"])
     parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--log", help="run log with trim_lsb_mv (startup; default: run.log beside the data)")
     parser.add_argument("--supply-us", type=float, default=1.0)
     parser.add_argument("--ramp-us", type=float, default=10.5)
     parser.add_argument("--echo-us", type=float, default=10.5)
     parser.add_argument("--window-us", type=float, default=1.0)
+    parser.add_argument("--reach-mv", type=float, help="least ramp excursion at the comparator input (trim)")
     options = parser.parse_args(argv)
 
     try:
@@ -197,11 +277,14 @@ def main(argv=None):
         if options.bench == "detect":
             figures = detect(data, vdd)
         elif options.bench == "trim":
-            figures = trim(data, vdd, options.supply_us, options.ramp_us)
+            figures = trim(data, vdd, options.supply_us, options.ramp_us, options.reach_mv)
         elif options.bench == "power":
             figures = power(data, vdd, options.window_us)
-        else:
+        elif options.bench == "overload":
             figures = overload(data, vdd, options.echo_us)
+        else:
+            log = options.log or os.path.join(os.path.dirname(path), "run.log")
+            figures = startup(data, vdd, options.supply_us, logged_figure(log, "trim_lsb_mv"))
     except MeasureError as error:
         print(f"measure {options.bench}: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ Pukari power: supply current idle after calibration
 .control
 set num_threads=1
 save v(stop) v(done) i(vdd)
-tran 1n 11.5u
+tran 1n 12.5u
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(stop) v(done) i(vdd)

@@ -29,8 +29,8 @@ XRt1b src1n vss vss sky130_fd_pr__res_high_po w=2 l=24.6 ; matched to Rt1a
 XRdeg1 src1p src1n vss sky130_fd_pr__res_high_po w=2 l=12.5 ; 2.2 kOhm, gain 3.74 against RL1
 XRL1a vdd mid_n vss sky130_fd_pr__res_high_po w=2 l=36 ; 6.2 kOhm, 0.56 V drop, sets the trim LSB
 XRL1b vdd mid_p vss sky130_fd_pr__res_high_po w=2 l=36 ; matched to RL1a
-XCmidp vss mid_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.23 pF gate, with the Rs pole ahead of stage 1 centres the band
-XCmidn vss mid_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Cmidp
+XCmidp vss mid_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 fF of gate, which with the Rs pole and the Ccal bottom plates centres the band
+XCmidn vss mid_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Cmidp
 
 * stage 2
 * The loads form 8.2 kOhm to 0.3 vdd, so the output common mode moves with only 0.3 of the
@@ -54,5 +54,11 @@ Cwoutp outp vss 15f ; to the comparator and the threshold DAC
 Cwoutn outn vss 15f
 Cwfinp fin_p vss 20f ; Ccal top plate strap
 Cwfinn fin_n vss 20f
+
+* Ccal bottom plates to substrate, which the kit's MIM model leaves out
+* The estimate is the metal-3 plate of 108 by 108 um over field oxide, from the kit's Magic
+* extraction rules (12.4 aF/um2 of area and 41 aF/um of edge). The plates float while cal is low.
+Cwbotp bot_p vss 162f
+Cwbotn bot_n vss 162f
 
 .ends postamp

@@ -12,7 +12,7 @@ XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.
 * filter the pfet gate line for vref and the common-mode feed
 * Rpbf works against the 1.7 pF of gate on pbf for at most 150 ns. Adding capacitance here slows
 * power-up, because only Msink's 10 uA pulls the line down.
-XRpbf pbias pbf vss sky130_fd_pr__res_high_po w=1 l=205 ; 67 kOhm
+XRpbf pbias pbf vss sky130_fd_pr__res_high_po w=0.69 l=141.1 ; 67 kOhm
 
 * tail reference
 XMtfeed tref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 40 uA, four Mpdiode units
@@ -24,15 +24,15 @@ XM1a c1a inp src vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 
 XM1b c1b inn src vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to M1a
 XMc1a x1a vcas c1a vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; keeps Cgd of M1a out of the input capacitance
 XMc1b x1b vcas c1b vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to Mc1a
-XR1a vdd x1a vss sky130_fd_pr__res_high_po w=5 l=9 ; 670 Ohm, 0.5 V drop
-XR1b vdd x1b vss sky130_fd_pr__res_high_po w=5 l=9 ; matched to R1a
+XR1a vdd x1a vss sky130_fd_pr__res_high_po w=5.73 l=10.5 ; 670 Ohm, 0.5 V drop
+XR1b vdd x1b vss sky130_fd_pr__res_high_po w=5.73 l=10.5 ; matched to R1a
 
 * output stage
 XMtail2 s2 cmgate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 24x Mcmdiode, 0.57 mA at 1.8 V
 XM2a outp x1a s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 4.9 mS at 0.29 mA, long enough for gain at 0.2 V Vds
 XM2b outn x1b s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; matched to M2a
-XR2a vdd outp vss sky130_fd_pr__res_high_po w=2 l=17.6 ; 3.07 kOhm, drop follows vdd
-XR2b vdd outn vss sky130_fd_pr__res_high_po w=2 l=17.6 ; matched to R2a
+XR2a vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=25.59 ; 3.07 kOhm, drop follows vdd
+XR2b vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=25.59 ; matched to R2a
 
 * second pole across the outputs
 XCc outp outn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; 0.83 pF, places the second loop pole for Q near 0.7
@@ -45,14 +45,16 @@ XMcmfeed cmgate pbf vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=
 XMcmdiode cmgate cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirrors into Mtail2
 
 * common-mode reference and cascode bias, a replica of the input device over 0.19 V
-XMrefsrc vcas pbf vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 nf=4 ad=4.466 as=6.699 pd=31.96 ps=47.94 ; about 20 uA, trimmed to hold the input common mode under 1 V at ss_cold
-XRcas vcas vref vss sky130_fd_pr__res_high_po w=1 l=46 ; 15 kOhm, 0.3 V over vref for the cascode gate
+XMrefsrc vcas pbf vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=2 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; filtered half of about 20 uA, trimmed to hold the input common mode under 1 V at ss_cold
+XMrefstart vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=2 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; unfiltered half, so that vref leads the common-mode feed at power-up
+XRcas vcas vref vss sky130_fd_pr__res_high_po w=1.41 l=65.32 ; 15 kOhm, 0.3 V over vref for the cascode gate
 XMreplica vref vref vrep vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.25 nf=1 ad=2.581 as=2.581 pd=18.38 ps=18.38 ; current density of M1a
-XRrep vrep vss vss sky130_fd_pr__res_high_po w=1 l=29 ; 9.5 kOhm, 0.19 V of tail headroom
+XRrep vrep vss vss sky130_fd_pr__res_high_po w=1.41 l=41.34 ; 9.5 kOhm, 0.19 V of tail headroom
 * The input common mode follows vref, and the mismatch between the APD and the dummy turns its
-* noise into signal. Cvref sets a pole near 1.1 MHz at ss_hot with the 15 kOhm at vref. Keep it
-* at or below 150 ns at every corner because power-up and overload recovery wait on it.
-XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7.3 pF, filters the bias noise on vref
+* noise into signal. vref must still be up before Mcmfeed wakes the loop at power-up, or the loop
+* pulls the outputs to ground and drags the inputs after them. Half of its current therefore comes
+* from the unfiltered pbias, and Cvref is a single MIM unit.
+XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, filters the bias noise on vref
 XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
 
 * estimated wire loads

@@ -3,8 +3,10 @@ Design review
 
 The channel plan was reviewed before any circuit was drawn, by reviewers who
 worked concrete cases through it by hand. A second review of the plan added
-two cases (R1 and R2). This table keeps each failing case, its severity, the
-fix and the run that covers it. A run named here is a bench of
+two cases (R1 and R2), and a review of the first cut on transistors, run with
+decks and corners that its own benches did not use, added five more (R3 to
+R7). This table keeps each failing case, its severity, the fix and the run
+that covers it. A run named here is a bench of
 ``signoff/pukari.toml``, run by ``signoff run`` at the corners that its rows
 name. Figures are those of the run recorded in the README.
 
@@ -64,8 +66,9 @@ name. Figures are those of the run recorded in the README.
      - Eight start-wait cycles after the reset synchroniser, with cal high.
        Every whole-channel bench ramps the supply over 1 us and releases
        reset at the end of the ramp.
-     - ``trim`` (calibration_time). The transient trim over ten mismatch
-       samples at ss_cold and ss_hot is a make target that is pending.
+     - ``trim`` (calibration_time). The fix was incomplete: see R3, which
+       lengthened the start wait to 16 cycles and mended the TIA core's
+       start-up. ``trim_mismatch`` and ``startup`` now cover it.
    * - 6
      - serious
      - Post-amplifier gain from gm times a load falls to 0.60 to 0.66 MOhm of
@@ -107,8 +110,10 @@ name. Figures are those of the run recorded in the README.
      - With nominal devices the transient trim has almost no offset to
        cancel.
      - The trim bench adds 21 nA of DC input current, about 30 mV at the
-       comparator input.
-     - ``trim`` (residual_offset).
+       comparator input. That tries one sign of offset only, and on nominal
+       devices, so it hid R3 (see R4).
+     - ``trim`` (residual_offset) and ``trim_mismatch``
+       (residual_offset_samples, both signs over 40 samples).
    * - R1
      - serious
      - No run measures the threshold, so detect passes with a threshold far
@@ -131,3 +136,58 @@ name. Figures are those of the run recorded in the README.
        Ccal. The quarter-LSB centring step is not built.
      - Project row vote_noise (at most 1.5 mV at every corner), pending with
        its best figure.
+   * - R3
+     - serious
+     - At ss_cold and ss_hot the TIA's common-mode reference vref came up
+       about 1 us after the supply ramp. The common-mode loop pulled the TIA
+       outputs to ground meanwhile, the inputs followed through Rf, and the
+       dummy's capacitance mismatch turned their recovery into a differential
+       transient that Ccal held through the b5 trial. With no input current,
+       5 of 12 mismatch samples at each slow corner ended above 4 mV.
+     - Half of the replica current now comes from the unfiltered pfet gate
+       line and vref has one 1.8 pF MIM unit, so vref leads the loop. The
+       start wait grew from 8 to 16 cycles, so the first vote samples the
+       comparator 2.0 us after reset release and calibration ends at
+       9.63 us.
+     - ``trim_mismatch`` (residual_offset_samples and
+       calibration_time_samples, 40 samples at ss_cold and ss_hot),
+       ``detect`` over the same samples (detect_samples) and ``startup``
+       (startup_tia_cm and startup_comparator at every corner)
+   * - R4
+     - serious
+     - The trim bench's 21 nA input puts about +30 mV on every die, so a
+       transient trims one sign of offset only, and the DC search has no
+       dynamics. Neither can show R3.
+     - A second transient trim runs with no input current over the 40
+       mismatch samples, with a ramp that moves the comparator input more
+       than 60 mV each way and gives no figure when stop never flips.
+     - ``trim_mismatch``
+   * - R5
+     - minor
+     - The threshold step took one code estimated from the 32-code step and
+       stopped when that code fell short of five sigma, although it claimed
+       the smallest code that holds.
+     - The search steps the code one at a time from the estimate, down while
+       the code below still holds and up until one holds, and stops with no
+       figure only when code 63 falls short.
+     - detect_threshold, overload_threshold
+   * - R6
+     - minor
+     - Ccal's bottom plates, 108 by 108 um of metal 3 that float while cal is
+       low, had no parasitic to substrate in the schematic.
+     - 162 fF on each plate, from the kit's extraction rules for metal 3 over
+       field. It lowered the channel bandwidth at ss_hot from 13.3 to
+       12.6 MHz, and stage 1's load capacitors were cut from 0.23 pF to
+       85 fF to recentre it.
+     - ``ac`` (bandwidth), ``noise`` and the trim rows
+   * - R7
+     - minor
+     - The logic's cycle counter was 4 bits wide whatever its parameters
+       said, so a start wait of 18 cycles compared against 4'(17) = 1 and
+       waited 2 cycles.
+     - The counters are sized from the parameters ($clog2 of the longest
+       count), and parameters that the counters or the vote cannot hold stop
+       the elaboration. The start wait is now 16 cycles.
+     - Verilator and Icarus both stopped at elaboration when given
+       MAJORITY = 12 with eight votes. The logic bench, with a start wait
+       above 15 cycles, is pending.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix.
+Each failure met while the channel was built, with its cause and the fix.
 The figures come from `signoff sim` runs of the named bench at the named
 corner, or from the block benches in ``benches/blocks``.
 
@@ -159,6 +159,11 @@ left is Rf, the input pair's 1/f noise within the band, and the
 post-amplifier's own noise after Ccal, which no band limit ahead of stage 1
 removes. The row stays pending with its best figure.
 
+The start-up repair (vref partly unfiltered, Cvref cut to 1.8 pF) and the
+smaller stage-1 load capacitors that recentred the bandwidth after the Ccal
+bottom plates were added later raised the figure to 1.59 to 1.67 mV
+(``noise`` at the four corners). Neither counts as an attempt at this row.
+
 TIA tail current after the bias change
 --------------------------------------
 
@@ -169,3 +174,53 @@ copy, with its width trimmed for the tail's low drain voltage. The first
 filter on vref and on the pfet gate line held 173 ns at ss_hot (from the
 node impedance and capacitance at the ``noise`` deck's operating point), so both were
 cut to stay under 150 ns.
+
+Calibration votes during power-up
+---------------------------------
+
+With no input current, the transient trim missed 4 mV on 5 of 12 mismatch
+samples at ss_cold and ss_hot. At the slow corners the bias reaches the TIA
+core only at the end of the 1 us supply ramp. vref then charged its 7.3 pF
+from 20 uA behind the pfet gate filter, so for about 1 us the common-mode
+loop saw an input common mode far above vref, pulled the TIA outputs to
+0.1 V and dragged the inputs down through Rf. Their recovery, through the
+dummy's capacitance mismatch at the cap corners, became a differential
+transient that Ccal held with its 200 ns time constant through the b5 trial.
+Cal rising while the Ccal bottom plates had floated up with the inputs added
+a common-mode step on the stage-1 inputs.
+
+The ``startup`` bench (code zero, cal raised as the logic raises it) measures
+when the comparator input settles to a tenth of the trim LSB after the ramp.
+The first cut settled 2.54 us after the ramp at ss_cold and 2.44 us at ss_hot,
+against 1.2 us before the first vote. The attempts, each on nominal devices
+at both slow corners, with the vote noise of the ``noise`` bench:
+
+1. Cvref cut to 0.8 pF: 1.95 and 1.87 us, vote noise 1.56 mV at ss_cold
+   against 1.52 mV. The loop still woke before vref.
+2. The replica current fed wholly from the unfiltered pfet gate line, so
+   that vref leads the common-mode feed: 1.38 and 1.52 us, but vote noise
+   1.69 and 1.74 mV from the bias chain's current noise on vref.
+3. Cal held high from reset, so that Ccal charges with the supply ramp: 1.67
+   and 1.72 us with attempt 2's core, because Ccal then integrates the TIA's
+   own wake-up transient.
+
+A fixed share of the stage-2 tail (so the differential loop stays alive while
+the common-mode loop is railed), a second filter that delays the common-mode
+feed, and a stronger pull-down on the pfet gate line each left the settling
+at or above 1.8 us. The fix takes half of the replica current from the
+unfiltered line and gives vref one 1.8 pF MIM unit (1.86 and 1.76 us, vote
+noise 1.57 and 1.64 mV), and lengthens the start wait from 8 to 16 cycles,
+so the first vote samples the comparator 2.0 us after reset release and
+calibration ends 9.63 us after it. The counters were widened with it (design
+review R7). ``trim_mismatch`` then held every one of 40 samples at each slow
+corner within 4 mV.
+
+Bandwidth after the Ccal bottom plates
+--------------------------------------
+
+The estimated 162 fF from each Ccal bottom plate to substrate lowered the
+channel bandwidth from 13.3 to 12.6 MHz at ss_hot and from 15.4 to 14.5 MHz
+at tt (``ac``), because with cal low the plate loads the Rs pole through
+Ccal. Stage 1's load capacitors were cut from 0.23 pF to 85 fF, which gave
+13.1 MHz at ss_hot and 17.0 MHz at ff_cold. The post-amplifier noise that they
+filtered raised the vote noise by about 0.03 mV.

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module pukari_cal #(
-    parameter int WAIT_CYCLES = 8,
+    parameter int WAIT_CYCLES = 16,
     parameter int SETTLE_CYCLES = 1,
     parameter int SYNC_STAGES = 2,
     parameter int VOTES = 8,
@@ -24,6 +24,20 @@ module pukari_cal #(
 
     localparam int TRIAL_CYCLES = SETTLE_CYCLES + SYNC_STAGES + VOTES;
     localparam int FIRST_VOTE = SETTLE_CYCLES + SYNC_STAGES;
+    localparam int LONGEST = WAIT_CYCLES > TRIAL_CYCLES ? WAIT_CYCLES : TRIAL_CYCLES;
+    localparam int COUNT_BITS = $clog2(LONGEST);
+    localparam int VOTE_BITS = $clog2(VOTES + 1);
+
+    // reject parameters that the counters or the vote cannot hold
+    if (WAIT_CYCLES < 1 || SETTLE_CYCLES < 0 || VOTES < 1) begin : bad_cycles
+        $fatal(1, "pukari_cal: WAIT_CYCLES and VOTES must be positive, SETTLE_CYCLES not negative");
+    end
+    if (SYNC_STAGES < 2) begin : bad_sync
+        $fatal(1, "pukari_cal: SYNC_STAGES must be at least 2");
+    end
+    if (MAJORITY < 1 || MAJORITY > VOTES) begin : bad_majority
+        $fatal(1, "pukari_cal: MAJORITY must lie between 1 and VOTES");
+    end
 
     typedef enum logic [1:0] {
         IDLE,
@@ -35,8 +49,8 @@ module pukari_cal #(
     state_t state;
     logic [1:0] reset_sync;
     logic [SYNC_STAGES-1:0] comp_sync;
-    logic [3:0] count;
-    logic [3:0] votes;
+    logic [COUNT_BITS-1:0] count;
+    logic [VOTE_BITS-1:0] votes;
     logic [2:0] trial;
     logic reset_n;
     logic vote;
@@ -57,7 +71,7 @@ module pukari_cal #(
 
     // a vote counts when the trial has not overshot
     assign vote = comp_sync[SYNC_STAGES-1] == ZERO_SIDE;
-    assign keep = (votes + 4'(vote)) >= 4'(MAJORITY);
+    assign keep = (votes + VOTE_BITS'(vote)) >= VOTE_BITS'(MAJORITY);
 
     // trials run b5 down to b0, then the half unit (trial 6)
     always_ff @(posedge clk or negedge reset_n) begin
@@ -80,7 +94,7 @@ module pukari_cal #(
                 end
 
                 WAIT: begin
-                    if (count == 4'(WAIT_CYCLES - 1)) begin
+                    if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
                         count <= '0;
                         votes <= '0;
                         trial <= '0;
@@ -92,11 +106,11 @@ module pukari_cal #(
                 end
 
                 TRIAL: begin
-                    if (count >= 4'(FIRST_VOTE) && count < 4'(TRIAL_CYCLES - 1)) begin
-                        votes <= votes + 4'(vote);
+                    if (count >= COUNT_BITS'(FIRST_VOTE) && count < COUNT_BITS'(TRIAL_CYCLES - 1)) begin
+                        votes <= votes + VOTE_BITS'(vote);
                     end
 
-                    if (count == 4'(TRIAL_CYCLES - 1)) begin
+                    if (count == COUNT_BITS'(TRIAL_CYCLES - 1)) begin
                         count <= '0;
                         votes <= '0;
                         trial <= trial + 1'b1;

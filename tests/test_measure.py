@@ -138,6 +138,98 @@ def test_trim_fails_when_stop_never_flips(tmp_path):
         measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
 
 
+def sweep_case(tmp_path, residual, reach):
+    """Drive goes up by reach over 2 us from 11.5 us, then down by twice reach over 4 us."""
+    slope = reach / 2e-6
+
+    def drive(t):
+        if t < 11.5e-6:
+            return 0.0
+        if t < 13.5e-6:
+            return (t - 11.5e-6) * slope
+        return reach - (t - 13.5e-6) * slope
+
+    times = grid(17.5e-6, 2e-9)
+    flip = 11.5e-6 + residual / slope
+    return write(tmp_path / "trim.dat", NAMES, channel(times, 10.6e-6, [flip], drive))
+
+
+def test_trim_checks_the_reach_of_the_ramp(tmp_path):
+    path = sweep_case(tmp_path, 0.0025, 0.07)
+    figures = measure.trim(measure.read_wrdata(path), VDD, 1.0, 11.5, reach_mv=60)
+    assert figures["residual_mv"] == pytest.approx(2.5, abs=0.02)
+    assert figures["cal_time_us"] == pytest.approx(9.6, abs=0.002)
+
+    # a ramp of 30 mV each way cannot show a 60 mV residual, so it must not pass
+    path = sweep_case(tmp_path, 0.0025, 0.03)
+    with pytest.raises(measure.MeasureError):
+        measure.trim(measure.read_wrdata(path), VDD, 1.0, 11.5, reach_mv=60)
+
+
+STARTUP = ["time", "v(stop)", "v(xdut.tia_p)", "v(xdut.tia_n)", "v(xdut.cmp_p)",
+           "v(xdut.cmp_n)", "v(xdut.mid_p)", "v(xdut.mid_n)"]
+
+
+def startup_case(tmp_path, tia_tau, cmp_tau, tia_cm=0.95, cmp_final=-0.15, stop=0.0, name="startup.dat"):
+    """Exponential settling after the 1 us ramp, from 0.5 V off for the TIA and 0.2 V for the comparator."""
+    rows = []
+    for t in grid(5e-6, 2e-9):
+        after = max(0.0, t - 1e-6)
+        cm = tia_cm + 0.5 * math.exp(-after / tia_tau)
+        drive = cmp_final + 0.2 * math.exp(-after / cmp_tau)
+        rows.append([t, stop, cm, cm, 1.2 + drive / 2, 1.2 - drive / 2, 1.0, 1.0])
+    return write(tmp_path / name, STARTUP, rows)
+
+
+def test_startup_settling_times(tmp_path):
+    # 0.5 V falls to a 0.5 mV band after tau times ln(1000), 0.2 V after tau times ln(400)
+    path = startup_case(tmp_path, 0.1e-6, 0.2e-6)
+    figures = measure.startup(measure.read_wrdata(path), VDD, 1.0, 5.0)
+    assert figures["band_mv"] == pytest.approx(0.5)
+    assert figures["tia_cm_settle_us"] == pytest.approx(0.1 * math.log(1000), abs=0.005)
+    assert figures["cmp_settle_us"] == pytest.approx(0.2 * math.log(400), abs=0.005)
+
+    # the slower of the two is reported as such whichever signal it is
+    path = startup_case(tmp_path, 0.2e-6, 0.1e-6, name="swapped.dat")
+    figures = measure.startup(measure.read_wrdata(path), VDD, 1.0, 5.0)
+    assert figures["tia_cm_settle_us"] > figures["cmp_settle_us"]
+
+
+@pytest.mark.parametrize("case", [
+    {"tia_cm": 0.2},
+    {"tia_cm": 1.7},
+    {"cmp_final": 0.01},
+    {"stop": 1.8},
+])
+def test_startup_fails_when_a_block_did_not_start(tmp_path, case):
+    path = startup_case(tmp_path, 0.1e-6, 0.2e-6, **case)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_wrdata(path), VDD, 1.0, 5.0)
+
+
+def test_startup_fails_when_still_moving_or_lsb_is_wrong(tmp_path):
+    path = startup_case(tmp_path, 0.1e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_wrdata(path), VDD, 1.0, 5.0)
+    path = startup_case(tmp_path, 0.1e-6, 0.2e-6, name="lsb.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_wrdata(path), VDD, 1.0, 0.0)
+
+
+def test_logged_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\ntrim_lsb_mv = 5.2\n")
+    assert measure.logged_figure(str(log), "trim_lsb_mv") == pytest.approx(5.2)
+    log.write_text("trim_lsb_mv = five\n")
+    with pytest.raises(measure.MeasureError):
+        measure.logged_figure(str(log), "trim_lsb_mv")
+    log.write_text("nothing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.logged_figure(str(log), "trim_lsb_mv")
+    with pytest.raises(measure.MeasureError):
+        measure.logged_figure(str(tmp_path / "absent.log"), "trim_lsb_mv")
+
+
 def test_power_from_supply_current(tmp_path):
     times = grid(12e-6, 5e-9)
     rows = [[t, 0.0, VDD if t > 9.8e-6 else 0.0, -4e-3 if t > 9.9e-6 else -1e-3] for t in times]
