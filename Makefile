@@ -43,7 +43,23 @@ $(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
 crossings: rtl
 	python3 benches/crossings.py
 
-signoff: rtl
+# TIA core layout from its Magic script, and its picture for doc/ by KLayout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-picture
+
+layout:
+	@echo "drawing $(BUILD)/layout/tia_core.gds from layout/tia_core.tcl"
+	@rm -f $(BUILD)/layout/tia_core.gds && mkdir -p $(BUILD)/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null > $(BUILD)/layout/tia_core.log 2>&1 \
+	    || { cat $(BUILD)/layout/tia_core.log; exit 1; }
+	@! grep -q '^Error' $(BUILD)/layout/tia_core.log || { cat $(BUILD)/layout/tia_core.log; exit 1; }
+	@test -s $(BUILD)/layout/tia_core.gds || { cat $(BUILD)/layout/tia_core.log; echo "error: no $(BUILD)/layout/tia_core.gds"; exit 1; }
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot_tia_core.py $(BUILD)/layout/tia_core.gds doc/tia_core_layout.png
+
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -57,13 +57,4 @@ XRrep vrep vss vss sky130_fd_pr__res_high_po w=1.41 l=41.34 ; 9.5 kOhm, 0.19 V o
 XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, filters the bias noise on vref
 XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
 
-* estimated wire loads
-Cwinp inp vss 15f ; input pair gate route
-Cwinn inn vss 15f
-Cwx1a x1a vss 10f ; stage 1 drain to stage 2 gate
-Cwx1b x1b vss 10f
-Cwoutp outp vss 20f ; output to Rf and the post-amplifier
-Cwoutn outn vss 20f
-Cwsrc src vss 10f ; common source to Mcmsense
-
 .ends tia_core

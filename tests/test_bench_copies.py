@@ -1,10 +1,10 @@
-"""Tests that the stability bench repeats the TIA's feedback devices exactly."""
+"""Tests that the stability bench repeats the TIA's feedback devices and route loads exactly."""
 
 import os
 import re
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-DEVICES = ("XRfp", "XCfp", "XRfn", "XCfn", "XCdummy")
+DEVICES = ("XRfp", "XCfp", "XRfn", "XCfn", "XCdummy", "Cwin", "Cwdummy", "Cwoutp", "Cwoutn")
 
 
 def device_lines(path):
