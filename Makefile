@@ -40,7 +40,7 @@ $(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
 	   done; } > $@
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings: rtl
+crossings: rtl layout
 	python3 benches/crossings.py
 
 # TIA core layout from its Magic script, and its picture for doc/ by KLayout

@@ -212,7 +212,8 @@ def report(limits, limits_path, verdicts, figures, problems):
         lines += bench_section("channel", bench, figures, crossing_names, lock_names)
 
     # copy the verdicts that signoff printed on the locked rows
-    lines += ["", f"Locked rows of {limits_path}, as signoff sim judged them over every corner above"]
+    lines += ["", f"Locked rows of {limits_path}, as signoff sim judged them over every corner above,"]
+    lines += ["and the views that it simulated"]
     lines += verdicts or ["(none printed)"]
     misses = [line for line in verdicts if "missed" in line or "failed" in line]
     return "\n".join(lines) + "\n", misses
@@ -239,7 +240,7 @@ def main():
     # run every bench at every corner
     code, output = run_benches(benches, corner_names)
     figures, problems = parse_runs(output, benches, corner_names)
-    verdicts = [line for line in output if line.startswith("row ")]
+    verdicts = [line for line in output if line.startswith("row ") or line.startswith("Not a sign-off")]
     text, misses = report(limits, limits_path, verdicts, figures, problems)
 
     # a non-zero exit is a missed row only when signoff printed one

@@ -212,8 +212,9 @@ unfiltered line and gives vref one 1.8 pF MIM unit (1.86 and 1.76 us, vote
 noise 1.57 and 1.64 mV), and lengthens the start wait from 8 to 16 cycles,
 so the first vote samples the comparator 2.0 us after reset release and
 calibration ends 9.63 us after it. The counters were widened with it (design
-review R7). ``trim_mismatch`` then held every one of 40 samples at each slow
-corner within 4 mV.
+review R7). With the later post-amplifier change below and the drawn core,
+``startup`` reads 1.88 us at ss_cold and ``trim_mismatch`` holds every one of
+40 samples at each slow corner within 3.07 mV.
 
 Bandwidth after the Ccal bottom plates
 --------------------------------------

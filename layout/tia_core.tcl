@@ -155,26 +155,33 @@ for {set k 0} {$k <= 64} {incr k 2} {
 rect m2 [expr {$tail_left - 0.3}] [expr {$y_tail + 0.3}] [expr {$tail_right + 0.3}] [expr {$y_tail + 4.9}]
 tap_columns $x_centre 0.5 64 1 [expr {$y_tail + 0.4}] [expr {$y_tail + 4.8}]
 
-# Place the input pair M1a and M1b, ABBA three times, with two dummy fingers at each end
-set pattern {a b b a a b b a a b b a}
-set pair_pitch [shared 0.25 5 0.25 5]
-set pair_units {}
-for {set i 0} {$i < 12} {incr i} {
-    set side [lindex $pattern $i]
-    set x [expr {$x_centre + ($i - 5.5) * $pair_pitch}]
-    lappend pair_units $side $x
-    nfet M1${side}_$i $x $y_pair 10 0.25 5
+# Place a row of 12 five-finger units in ABBA order, with a two-finger dummy at each end
+# Each dummy is tied to its ring, which taps vss. The row's units go to the named list
+# as side and centre pairs, and its pitch and dummy offset to the named variables.
+proc abba_row {prefix row y l tie_in tie_out units_var pitch_var dummy_var} {
+    upvar $units_var units $pitch_var pitch $dummy_var dummy
+    global x_centre
+    set pattern {a b b a a b b a a b b a}
+    set pitch [shared $l 5 $l 5]
+    set units {}
+    for {set i 0} {$i < 12} {incr i} {
+        set side [lindex $pattern $i]
+        set x [expr {$x_centre + ($i - 5.5) * $pitch}]
+        lappend units $side $x
+        nfet ${prefix}${side}_$i $x $y 10 $l 5
+    }
+    set dummy [expr {5.5 * $pitch + [shared $l 5 $l 2]}]
+    nfet Mdummy_${row}_left [expr {$x_centre - $dummy}] $y 10 $l 2 viagl 100
+    nfet Mdummy_${row}_right [expr {$x_centre + $dummy}] $y 10 $l 2 viagr 100
+    foreach {x edge} [list [expr {$x_centre - $dummy}] -1 [expr {$x_centre + $dummy}] 1] {
+        rect m1 [expr {$x - $edge * $tie_in}] [expr {$y - 5.39}] [expr {$x + $edge * $tie_out}] [expr {$y + 5.39}]
+    }
 }
+
+# Place the input pair M1a and M1b
+abba_row M1 pair $y_pair 0.25 0.655 1.225 pair_units pair_pitch pair_dummy
 set pair_left [expr {$x_centre - 5.5 * $pair_pitch}]
 set pair_right [expr {$x_centre + 5.5 * $pair_pitch}]
-set pair_dummy [expr {5.5 * $pair_pitch + [shared 0.25 5 0.25 2]}]
-nfet Mdummy_pair_left [expr {$x_centre - $pair_dummy}] $y_pair 10 0.25 2 viagl 100
-nfet Mdummy_pair_right [expr {$x_centre + $pair_dummy}] $y_pair 10 0.25 2 viagr 100
-
-# Tie each pair dummy to its ring, which taps vss
-foreach {x edge} [list [expr {$x_centre - $pair_dummy}] -1 [expr {$x_centre + $pair_dummy}] 1] {
-    rect m1 [expr {$x - $edge * 0.655}] [expr {$y_pair - 5.39}] [expr {$x + $edge * 1.225}] [expr {$y_pair + 5.39}]
-}
 
 # Strap the pair sources to src and the drains to c1a and c1b
 set x_sense [expr {$x_centre + $pair_dummy + [shared 0.25 2 0.25 2]}]
@@ -217,23 +224,10 @@ foreach {side x} $pair_units {
     riser [expr {$x - [inward $x $x_centre]}] [expr {$y_tail + 2.6}] [expr {$y_pair - 3.35}]
 }
 
-# Place the cascodes Mc1a and Mc1b in the same ABBA order, with dummies
-set cascode_pitch [shared 0.15 5 0.15 5]
-set cascode_units {}
-for {set i 0} {$i < 12} {incr i} {
-    set side [lindex $pattern $i]
-    set x [expr {$x_centre + ($i - 5.5) * $cascode_pitch}]
-    lappend cascode_units $side $x
-    nfet Mc1${side}_$i $x $y_cascode 10 0.15 5
-}
+# Place the cascodes Mc1a and Mc1b in the same order
+abba_row Mc1 cascode $y_cascode 0.15 0.595 1.165 cascode_units cascode_pitch cascode_dummy
 set cascode_left [expr {$x_centre - 5.5 * $cascode_pitch}]
 set cascode_right [expr {$x_centre + 5.5 * $cascode_pitch}]
-set cascode_dummy [expr {5.5 * $cascode_pitch + [shared 0.15 5 0.15 2]}]
-nfet Mdummy_cascode_left [expr {$x_centre - $cascode_dummy}] $y_cascode 10 0.15 2 viagl 100
-nfet Mdummy_cascode_right [expr {$x_centre + $cascode_dummy}] $y_cascode 10 0.15 2 viagr 100
-foreach {x edge} [list [expr {$x_centre - $cascode_dummy}] -1 [expr {$x_centre + $cascode_dummy}] 1] {
-    rect m1 [expr {$x - $edge * 0.595}] [expr {$y_cascode - 5.39}] [expr {$x + $edge * 1.165}] [expr {$y_cascode + 5.39}]
-}
 
 # Strap the cascode sources to c1a and c1b and the drains to x1a and x1b
 set outer_left [expr {$cascode_left - 1.5}]
