@@ -10,8 +10,8 @@ XMsink pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64
 XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; wide so that Mrefsrc stays saturated at 1.62 V, short to keep pbias fast at power-up
 
 * filter the pfet gate line for vref and the common-mode feed
-* Rpbf works against the 1.7 pF of gate on pbf for at most 150 ns. Adding capacitance here slows
-* power-up, because only Msink's 10 uA pulls the line down.
+* Rpbf works against the gates of Mcmfeed and Mrefsrc for at most 150 ns. Adding capacitance here
+* slows power-up, because only Msink's 10 uA pulls the line down.
 XRpbf pbias pbf vss sky130_fd_pr__res_high_po w=0.69 l=141.1 ; 67 kOhm
 
 * tail reference

@@ -1,4 +1,4 @@
-"""Tests that the stability bench repeats the TIA's feedback devices and route loads exactly."""
+"""Tests that benches which repeat a fact of the design stay in step with it."""
 
 import os
 import re
@@ -25,3 +25,18 @@ def test_stability_bench_repeats_the_feedback_network():
     assert sorted(cell) == sorted(DEVICES), "tia.spice lacks a feedback device"
     for name in DEVICES:
         assert bench.get(name) == cell[name], f"{name} differs between tia.spice and stability.sp"
+
+
+def test_startup_bench_raises_cal_when_the_logic_does():
+    """The logic raises cal on the third clock edge after reset release: two reset synchroniser flops, then IDLE."""
+    with open(os.path.join(ROOT, "benches/channel.inc")) as handle:
+        clock = re.search(r"^Vclk \S+ 0 PULSE\(0 \{vdd\} (\d+)n \S+ \S+ \S+ (\d+)n\)", handle.read(), re.M)
+    with open(os.path.join(ROOT, "benches/startup.sp")) as handle:
+        rise = re.search(r"^\.param t_cal=\{t_supply\+(\d+)n\}", handle.read(), re.M)
+    with open(os.path.join(ROOT, "rtl/pukari_cal.sv")) as handle:
+        logic = handle.read()
+    assert clock and rise, "clock or cal edge not found in the benches"
+    assert "logic [1:0] reset_sync;" in logic, "the reset synchroniser is no longer two flops"
+    assert "IDLE: begin\n                    cal <= 1'b1;" in logic, "IDLE no longer raises cal"
+    delay, period = int(clock.group(1)), int(clock.group(2))
+    assert int(rise.group(1)) == delay + 2 * period
