@@ -7,9 +7,9 @@ BENCH ?= detect
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl sim block signoff pending test unit clean crossings
+.PHONY: all rtl model sim block signoff pending test unit clean crossings record plots flow
 
-all: rtl
+all: rtl model
 	signoff sim $(CONFIG) detect --corner tt
 
 # calibration logic for d_cosim, through Verilator
@@ -20,7 +20,14 @@ $(BUILD)/rtl/pukari_cal_cosim.so: rtl/pukari_cal_cosim.v rtl/pukari_cal.sv
 	cd $(BUILD)/rtl && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/rtl/vlnggen.log; exit 1; }
 
-sim: rtl
+# channel model, compiled from its Verilog-A source by OpenVAF
+model: $(BUILD)/model/pukari_channel.osdi
+
+$(BUILD)/model/pukari_channel.osdi: model/pukari_channel.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
+
+sim: rtl model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench of benches/blocks, through a generated configuration
@@ -43,6 +50,19 @@ $(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
 crossings: rtl layout
 	python3 benches/crossings.py
 
+# routed flow of the calibration logic, in build/flow
+flow:
+	python3 flow/run.py
+
+# residual offset of 200 model samples at the slow corners, outside CI
+record: rtl model
+	python3 benches/record.py
+	python3 doc/plots.py residual
+
+# datasheet curves and tables from the last make signoff and make record
+plots:
+	python3 doc/plots.py
+
 # TIA core layout from its Magic script, and its picture for doc/ by KLayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -59,7 +79,7 @@ layout:
 layout-picture: layout
 	$(PYTHON_EXE) layout/plot_tia_core.py $(BUILD)/layout/tia_core.gds doc/tia_core_layout.png
 
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -72,7 +92,7 @@ pending:
 unit:
 	python3 -m pytest -q tests
 
-test: rtl unit pending signoff
+test: rtl model unit pending signoff
 
 clean:
 	rm -rf $(BUILD)

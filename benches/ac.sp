@@ -22,5 +22,10 @@ let peaking_db = db(zt_peak/zt_mid)
 echo "zt_kohm = $&zt_kohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* keep the response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat zt
 .endc
 .end

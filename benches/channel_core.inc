@@ -1,8 +1,8 @@
 * Channel testbench without the logic
 
 * Before including, a deck sets i_echo, t_echo, i_dark, i_ramp, t_ramp_start
-* and drives the code nodes l_trim0 to l_trim5, l_half, l_thr0 to l_thr5 and
-* l_cal. The DC values of the supply and reference serve the operating-point
+* and drives the code nodes l_trim0 to l_trim5, l_half, l_quarter, l_thr0 to
+* l_thr5 and l_cal. The DC values of the supply and reference serve the operating-point
 * and noise runs, and the PWL ramps serve the transient.
 .param t_supply=1u
 
@@ -21,7 +21,7 @@ Cpad in 0 1.8p
 * channel
 .include $ROOT/cells/tia.spice
 .include $ROOT/cells/pukari.spice
-Xdut vdd 0 in iref cal trim0 trim1 trim2 trim3 trim4 trim5 half
+Xdut vdd 0 in iref cal trim0 trim1 trim2 trim3 trim4 trim5 half quarter
 + thr0 thr1 thr2 thr3 thr4 thr5 stop pukari
 Cstop stop 0 20f
 
@@ -33,6 +33,7 @@ Vf_trim3 f_trim3 l_trim3 0
 Vf_trim4 f_trim4 l_trim4 0
 Vf_trim5 f_trim5 l_trim5 0
 Vf_half f_half l_half 0
+Vf_quarter f_quarter l_quarter 0
 Vf_thr0 f_thr0 l_thr0 0
 Vf_thr1 f_thr1 l_thr1 0
 Vf_thr2 f_thr2 l_thr2 0
@@ -47,6 +48,7 @@ Rd_trim3 f_trim3 trim3 1k
 Rd_trim4 f_trim4 trim4 1k
 Rd_trim5 f_trim5 trim5 1k
 Rd_half f_half half 1k
+Rd_quarter f_quarter quarter 1k
 Rd_thr0 f_thr0 thr0 1k
 Rd_thr1 f_thr1 thr1 1k
 Rd_thr2 f_thr2 thr2 1k

@@ -15,6 +15,11 @@ set zt_mid = "$&zt_mid"
 
 * output noise at the comparator input, referred to the input
 noise v(xdut.cmp_p, xdut.cmp_n) iecho dec 20 1k 200meg
+setplot noise1
+let in_density = onoise_spectrum/$zt_mid
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat in_density
 setplot noise2
 let out_mv = onoise_total*1000
 let in_rms_na = onoise_total/$zt_mid*1e9

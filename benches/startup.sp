@@ -15,6 +15,7 @@ Vl_trim3 l_trim3 0 0
 Vl_trim4 l_trim4 0 0
 Vl_trim5 l_trim5 0 0
 Vl_half l_half 0 0
+Vl_quarter l_quarter 0 0
 Vl_thr0 l_thr0 0 0
 Vl_thr1 l_thr1 0 0
 Vl_thr2 l_thr2 0 0

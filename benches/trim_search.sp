@@ -21,6 +21,9 @@ foreach pin vf_trim5 vf_trim4 vf_trim3 vf_trim2 vf_trim1 vf_trim0 vf_half
 end
 alter vf_cal dc = 0
 
+* centre the residual with the quarter unit, as the logic does when the search ends
+alter vf_quarter dc = $&vsup
+
 * measure the comparator input at idle
 op
 let vd_idle = v(xdut.cmp_p) - v(xdut.cmp_n)

@@ -1,6 +1,6 @@
 * Six-bit current-steering DAC
 
-.subckt idac6 vdd vss b0 b1 b2 b3 b4 b5 half outp outn ibias
+.subckt idac6 vdd vss b0 b1 b2 b3 b4 b5 half quarter outp outn ibias
 
 * reference
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=172 l=8 nf=86 ad=24.94 as=25.52 pd=196.94 ps=201.52 ; 86 unit fingers, unit 116 nA at 10 uA, so the trim reaches 150 mV with mismatch at ss_hot
@@ -13,6 +13,8 @@ XMsink3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9
 XMsink4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 16 units
 XMsink5 tail5 ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 ; 32 units
 XMsinkh tailh ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, double length
+XMsinkqa tailq ibias stackq vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit, two half-unit sinks stacked, since the model bins end short of 32 um
+XMsinkqb stackq ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower half of the stack
 
 * steering switches
 XMswp0 outp b0_p tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, the sink sets the current
@@ -29,6 +31,8 @@ XMswp5 outp b5_p tail5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMswn5 outn b5_n tail5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mswp5
 XMswph outp half_p tailh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as Mswp0
 XMswnh outn half_n tailh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswph
+XMswpq outp quarter_p tailq vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as Mswp0
+XMswnq outn quarter_n tailq vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to Mswpq
 
 * bit drivers
 XMinvn_b0 b0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load on the pin
@@ -59,6 +63,10 @@ XMinvn_half half_n half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XMinvp_half half_n half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
 XMbufn_half half_p half_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
 XMbufp_half half_p half_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMinvn_quarter quarter_n quarter vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMinvp_quarter quarter_n quarter vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
+XMbufn_quarter quarter_p quarter_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
+XMbufp_quarter quarter_p quarter_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
 
 * estimated wire loads
 Cwoutp outp vss 20f ; output bus along the array

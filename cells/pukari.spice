@@ -1,6 +1,6 @@
 * Pukari receiver channel
 
-.subckt pukari vdd vss in iref cal trim0 trim1 trim2 trim3 trim4 trim5 half
+.subckt pukari vdd vss in iref cal trim0 trim1 trim2 trim3 trim4 trim5 half quarter
 + thr0 thr1 thr2 thr3 thr4 thr5 stop
 
 * bias tree
@@ -11,10 +11,10 @@ Xtia vdd vss in tia_p tia_n ib_tia tia
 Xpost vdd vss tia_p tia_n cmp_p cmp_n mid_p mid_n cal ib_post postamp
 
 * offset trim, raising the code raises cmp_p - cmp_n
-Xtrim vdd vss trim0 trim1 trim2 trim3 trim4 trim5 half mid_n mid_p ib_trim idac6
+Xtrim vdd vss trim0 trim1 trim2 trim3 trim4 trim5 half quarter mid_n mid_p ib_trim idac6
 
 * threshold, sunk from the cmp_p load only
-Xthr vdd vss thr0 thr1 thr2 thr3 thr4 thr5 vss cmp_p vdd ib_thr idac6
+Xthr vdd vss thr0 thr1 thr2 thr3 thr4 thr5 vss vss cmp_p vdd ib_thr idac6
 
 * timing comparator
 Xcmp vdd vss cmp_p cmp_n stop ib_cmp comparator

@@ -27,17 +27,17 @@ name. Figures are those of the run recorded in the README.
        comparator on its code-zero side (stop low), so a trial that did not
        overshoot stays.
      - ``trim`` (residual_offset, 21 nA input, transistors with the logic in
-       d_cosim) and ``trim_search`` (residual_offset_mismatch, 40 samples at
-       ss_cold and ss_hot). The logic bench with a known offset of each sign
-       is pending.
+       d_cosim), ``trim_search`` (residual_offset_mismatch, 40 samples at
+       ss_cold and ss_hot) and ``logic`` (logic_bench, offsets of +45 and
+       -90 mV and a +25 nA input current around the model).
    * - 2
      - serious
      - A half-LSB unit that is on during the search and off after leaves up
        to 1.5 LSB when its sign is wrong.
      - The half unit is tried as a seventh trial after b0, with the same
        settle, vote and keep rule, and stays as decided.
-     - ``trim`` and ``trim_search``. The logic bench case between two codes is
-       pending.
+     - ``trim``, ``trim_search`` and ``logic`` (logic_bench, an offset halfway
+       between codes 77 and 78 of the seven-bit search).
    * - 3
      - serious
      - Eight votes in the full channel noise (about 6 mV rms at the
@@ -46,8 +46,8 @@ name. Figures are those of the run recorded in the README.
        path to about 1 MHz while the trim DAC, injected after it, settles at
        full speed.
      - ``noise`` prints cal_noise_mv, judged by the project's row
-       vote_noise, which reads 1.51 to 1.59 mV and is pending (see R2). The
-       model's 200-sample residual is pending.
+       vote_noise, which is pending (see R2). ``make record`` calibrates 200
+       model samples at each slow corner with that noise.
    * - 4
      - serious
      - With no input common-mode loop, a 20 uA echo leaves the inputs to
@@ -75,14 +75,14 @@ name. Figures are those of the run recorded in the README.
        transimpedance where slow transistors meet low resistors.
      - Both post-amplifier stages take their gain from res_high_po ratios
        (source degeneration against the loads).
-     - ``ac`` (transimpedance at every corner). The crossings run is pending.
+     - ``ac`` (transimpedance at every corner) and ``make crossings``.
    * - 7
      - serious
      - Poles that all move with R times C spread the bandwidth from 11.3 to
        23.6 MHz.
      - Rf = 100 kOhm with the TIA loop near 34 MHz and Q near 0.7, and the
        post-amplifier poles from res_high_po against nfet gate capacitance.
-     - ``ac`` (bandwidth at every corner). The crossings run is pending.
+     - ``ac`` (bandwidth at every corner) and ``make crossings``.
    * - 8
      - minor
      - A 20 ns trim settling rule leaves 0.22 LSB after an MSB step.
@@ -131,11 +131,17 @@ name. Figures are those of the run recorded in the README.
        1.9 to 2.8 mV with cal high, so the case held.
      - Three attempts are recorded under Vote noise in the design failures:
        the calibration band narrowed from 2 MHz to 1 MHz, then the TIA core's
-       bias and reference made quiet. The figure is now 1.51 to 1.59 mV. What
+       bias and reference made quiet. The figure is now 1.58 to 1.67 mV. What
        is left is Rf, the input pair and the post-amplifier's own noise after
-       Ccal. The quarter-LSB centring step is not built.
+       Ccal. The quarter-LSB centring step is built: the trim DAC has a
+       quarter unit that the logic raises when the last trial ends, so the
+       residual is centred on zero instead of lying between minus half an
+       LSB and zero.
      - Project row vote_noise (at most 1.5 mV at every corner), pending with
-       its best figure.
+       its best figure. ``make record``: with the centring step no model
+       sample of 200 ends beyond 4 mV at ss_cold or ss_hot, against 9 and 7
+       from the search alone. ``logic`` checks that the quarter unit rises
+       one cycle before done.
    * - R3
      - serious
      - At ss_cold and ss_hot the TIA's common-mode reference vref came up
@@ -189,5 +195,6 @@ name. Figures are those of the run recorded in the README.
        count), and parameters that the counters or the vote cannot hold stop
        the elaboration. The start wait is now 16 cycles.
      - Verilator and Icarus both stopped at elaboration when given
-       MAJORITY = 12 with eight votes. The logic bench, with a start wait
-       above 15 cycles, is pending.
+       MAJORITY = 12 with eight votes. ``logic`` (logic_bench) times the
+       first trial and done to their clock edges with the start wait of 16
+       cycles and with a variant built for 40.

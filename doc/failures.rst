@@ -225,3 +225,56 @@ at tt (``ac``), because with cal low the plate loads the Rs pole through
 Ccal. Stage 1's load capacitors were cut from 0.23 pF to 85 fF, which gave
 13.1 MHz at ss_hot and 17.0 MHz at ff_cold. The post-amplifier noise that they
 filtered raised the vote noise by about 0.03 mV.
+
+Model bandwidth with a plain pole pair
+--------------------------------------
+
+The first fit gave the TIA one pole pair and fitted stage 1's two poles to the
+cal-low and cal-high responses at once. The model's bandwidth then lay 9.3 %
+below the transistors' at tt (13.9 against 15.3 MHz, ``model``), although the
+product of the measured block responses matched the channel within 0.02 MHz.
+The TIA's transimpedance rises 1.7 % between 1 and 16 MHz before it rolls
+off, which a pole pair cannot follow, and the joint fit traded the cal-low
+response for the cal-high one, whose switch adds a zero. The TIA now has a
+pole-zero doublet ahead of its pole pair, stage 1 is fitted to cal low alone
+and the cal pole afterwards, and every fit stops at 60 MHz. The error is
+0.28 to 2.36 % over the corners.
+
+Transient stalls with trrandom vote noise
+-----------------------------------------
+
+The first model sample of the residual record, with a trrandom source on the
+comparator's noise input, stopped advancing at a clock edge (6.025 us) and
+ran for 11 minutes. The same deck without the noise ran in 0.2 s, and so did
+one with 0.1 mV of noise once the transient had a maximum step. The cause
+inside the solver was not traced. Every record deck now runs with a maximum
+step of 1 ns (``tran 1n 11u 0 1n``), about 0.3 s a sample.
+
+Trim weights taken far from balance
+-----------------------------------
+
+The first 200-sample record put 11 samples at ss_cold and 17 at ss_hot
+beyond 4 mV, the worst at -9.8 mV, nearly all at code 31 with the half unit.
+The model's trim weights were each stepped up from code zero, where the
+comparator input sits near -177 mV and stage 2 compresses. At ss_hot their
+sum fell 3.9 mV short of code 31 with the half unit measured directly, which
+opened a gap at mid-scale that the transistors do not have. Drawing each
+weight on its own spread widened it further, because the shared reference
+moves all the weights together. The model bench now steps the lower bits,
+the half unit and the quarter unit up from code 32, sets b5 from the measured
+step between code 31 with the half unit and code 32, and the record draws the
+weights jointly with their covariance over the 40 samples.
+
+Residual one-sided after the search
+-----------------------------------
+
+With the weights mended, the search alone still left 9 of 200 model samples
+at ss_cold and 7 at ss_hot beyond 4 mV (``make record``, search_mv column of
+``results/residual_offset.txt``). The keep rule leaves the comparator input
+between minus half an LSB and zero, so a vote error on b0 or the half unit
+adds to a residual that is already up to 2.7 mV. The trim DAC gained a
+quarter unit (two half-unit sinks stacked, because the kit's nfet bins end
+short of 32 um), which the logic raises when the last trial ends, as design
+review R2 proposed. The record then has no sample beyond 4 mV at either
+corner (worst -3.47 mV at ss_cold), and ``trim_search`` at ss_hot reads at
+most 1.38 mV over its 40 samples, against 2.86 mV before.

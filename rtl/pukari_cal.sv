@@ -17,9 +17,11 @@ module pukari_cal #(
     input  logic [5:0] thr_set,
     output logic [5:0] trim,
     output logic       half,
+    output logic       quarter,
     output logic [5:0] thr,
     output logic       cal,
-    output logic       done
+    output logic       done,
+    output logic       at_limit
 );
 
     localparam int TRIAL_CYCLES = SETTLE_CYCLES + SYNC_STAGES + VOTES;
@@ -82,9 +84,11 @@ module pukari_cal #(
             trial <= '0;
             trim <= '0;
             half <= 1'b0;
+            quarter <= 1'b0;
             thr <= '0;
             cal <= 1'b0;
             done <= 1'b0;
+            at_limit <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -119,6 +123,10 @@ module pukari_cal #(
                         if (trial == 3'd6) begin
                             if (!keep) half <= 1'b0;
 
+                            // The search leaves the comparator input between minus half
+                            // an LSB and zero; the quarter unit centres it on zero.
+                            quarter <= 1'b1;
+
                             // load the threshold a cycle ahead of done, so that
                             // its settling glitch cannot count as a stop pulse
                             cal <= 1'b0;
@@ -134,9 +142,11 @@ module pukari_cal #(
                     end
                 end
 
+                // flag a search that ended at either end of the trim range
                 FINISH: begin
                     thr <= thr_set;
                     done <= 1'b1;
+                    at_limit <= (trim == 6'd0 && !half) || (trim == 6'd63 && half);
                 end
 
                 default: state <= IDLE;

@@ -15,7 +15,7 @@ rcal cal 0 1k
 xpost vdd 0 inp inn outp outn mid_p mid_n cal ibpost postamp
 
 * load mid with the trim DAC, bits through 1 kOhm
-xtrim vdd 0 t0 t1 t2 t3 t4 t5 th mid_p mid_n ibtrim idac6
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 th 0 mid_p mid_n ibtrim idac6
 vt0 t0s 0 dc 0
 vt1 t1s 0 dc 0
 vt2 t2s 0 dc 0
@@ -32,7 +32,7 @@ rt5 t5s t5 1k
 rth ths th 1k
 
 * load outp with the threshold DAC, half tied low
-xthr vdd 0 h0 h1 h2 h3 h4 h5 0 outp vdd ibthr idac6
+xthr vdd 0 h0 h1 h2 h3 h4 h5 0 0 outp vdd ibthr idac6
 vh0 h0s 0 dc 0
 vh1 h1s 0 dc 0
 vh2 h2s 0 dc 0

@@ -15,7 +15,7 @@ rbh bits bh 1k
 * hold the outputs with sources
 vout outp 0 {vdd}
 voutn outn 0 {vdd}
-xdac vdd 0 b0 b1 b2 b3 b4 b5 bh outp outn ibtrim idac6
+xdac vdd 0 b0 b1 b2 b3 b4 b5 bh 0 outp outn ibtrim idac6
 
 .control
 set num_threads=1

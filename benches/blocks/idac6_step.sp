@@ -15,7 +15,7 @@ rcal cal 0 1k
 xpost vdd 0 inp inn outp outn mid_p mid_n cal ibpost postamp
 
 * step the trim DAC from code 31 to 32 at 300 ns and from 32 to 0 at 1100 ns
-xtrim vdd 0 t0 t1 t2 t3 t4 t5 th mid_p mid_n ibtrim idac6
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 th 0 mid_p mid_n ibtrim idac6
 vt0 t0s 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vt1 t1s 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vt2 t2s 0 pwl(0 {vdd} 300n {vdd} 301n 0)
@@ -32,7 +32,7 @@ rt5 t5s t5 1k
 rth ths th 1k
 
 * step the threshold DAC from code 0 to 32 at 700 ns, half tied low
-xthr vdd 0 h0 h1 h2 h3 h4 h5 0 outp vdd ibthr idac6
+xthr vdd 0 h0 h1 h2 h3 h4 h5 0 0 outp vdd ibthr idac6
 vh0 h0s 0 dc 0
 vh1 h1s 0 dc 0
 vh2 h2s 0 dc 0

@@ -21,7 +21,7 @@ vpostamp vdd vddpost dc 0
 xpost vddpost 0 inp inn outp outn mid_p mid_n cal ibpost postamp
 
 * load mid with the trim DAC at code 32 and outp with the threshold DAC at code 0
-xtrim vdd 0 t0 t1 t2 t3 t4 t5 th mid_p mid_n ibtrim idac6
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 th 0 mid_p mid_n ibtrim idac6
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k
@@ -29,7 +29,7 @@ rt3 t3 0 1k
 rt4 t4 0 1k
 rt5 t5 vdd 1k
 rth th 0 1k
-xthr vdd 0 h0 h1 h2 h3 h4 h5 0 outp vdd ibthr idac6
+xthr vdd 0 h0 h1 h2 h3 h4 h5 0 0 outp vdd ibthr idac6
 rh0 h0 0 1k
 rh1 h1 0 1k
 rh2 h2 0 1k

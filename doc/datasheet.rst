@@ -1,0 +1,286 @@
+Pukari receiver channel
+=======================
+
+Pukari is a self-calibrating receiver channel for pulsed time-of-flight lidar
+on SKY130. It takes the current of an avalanche photodiode (APD) and gives a
+CMOS stop pulse when an echo crosses a programmable threshold. Its 15 MHz
+bandwidth is chosen for the best signal-to-noise ratio on 10 ns laser pulses,
+which keeps the input-referred noise near 5 nA rms. At every reset its
+calibration logic trims the channel offset with a successive-approximation
+search of a 6-bit DAC, and done rises within 10 us of reset release.
+
+The channel is a fully differential TIA with common-mode feedback and a
+matched dummy input, a two-stage band-limiting post-amplifier, a trim DAC and
+a threshold DAC, a continuous-time comparator and a bias mirror tree. The TIA
+core is drawn and extracted; the other blocks are schematics with estimated
+wire loads. The calibration logic is synthesisable SystemVerilog and is
+routed for sky130hd.
+
+.. code-block:: text
+
+                 tia                  postamp                       comparator
+    APD + pad -> in --[tia_core]-- tia_p/n --[Rs, Ccal]--[stage 1]-- mid_p/n --[stage 2]-- cmp_p/n --[ ]-- stop
+                 dummy (3.5 pF MIM)              ^ cal            ^                    ^             |
+                                                 |         idac6 (trim)         idac6 (threshold)    |
+                                                 |     trim[5:0], half, quarter     thr[5:0]         |
+    iref -> bias -> every block                  +------------ pukari_cal <--------------------------+
+                                                               clk 10 MHz, rst_n, thr_set[5:0]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - in
+     - input
+     - APD current, positive into the pin
+   * - iref
+     - input
+     - 10 uA reference current into the pin
+   * - cal
+     - input
+     - calibration band limit, from pukari_cal
+   * - trim0 to trim5, half, quarter
+     - input
+     - trim DAC code, from pukari_cal
+   * - thr0 to thr5
+     - input
+     - threshold DAC code, from pukari_cal
+   * - stop
+     - output
+     - CMOS stop pulse, high while the echo is above the threshold
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Logic port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, released through a two-flop synchroniser
+   * - comp
+     - input
+     - the channel's stop output, through a two-flop synchroniser
+   * - thr_set[5:0]
+     - input
+     - threshold code, loaded when calibration ends
+   * - trim[5:0], half, quarter
+     - output
+     - trim DAC code; quarter rises when the search ends
+   * - thr[5:0]
+     - output
+     - threshold DAC code, zero during calibration
+   * - cal
+     - output
+     - high during the search
+   * - done
+     - output
+     - high once calibration has ended
+   * - at_limit
+     - output
+     - rises with done when the search ended at either end of the trim range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Verified at
+   * - Supply
+     - 1.62 to 1.98 V
+     - 1.62, 1.8 and 1.98 V
+   * - Temperature
+     - -40 to 85 C
+     - -40, 27 and 85 C
+   * - Reference current into iref
+     - 10 uA
+     - 10 uA
+   * - Clock
+     - 10 MHz
+     - 10 MHz, 1 ns edges
+   * - Source at in
+     - APD of 1.7 pF beside 1.8 pF of pad and ESD
+     - as stated
+   * - Load on stop
+     - one logic input
+     - 20 fF
+
+The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, resistors
+and capacitors high), ss_hot (slow, 1.62 V, 85 C, high) and ff_cold (fast,
+1.98 V, -40 C, low). Rows with samples are judged on 40 fixed-seed mismatch
+samples at ss_cold and ss_hot.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run of ``make signoff`` (``signoff run`` on
+``signoff/pukari.toml`` and ``signoff/tia_core.toml``), made on 2026-12-22 on
+this release, and is the worst over the corners and samples that its row
+names. The table is written by ``doc/plots.py`` from that run's
+``spec/values.csv``.
+
+.. include:: results_table.rst
+
+The source column says what each figure was simulated on. Extracted core
+means the whole channel in ngspice with the TIA core extracted from its
+layout (capacitance only) and the other blocks as schematics. The rows from
+detect_threshold on are the project's own, from the reviews of the plan and
+of the first cut, and tia_core_phase_margin judges the extracted core alone.
+
+The channel draws 6.52 mW at 1.8 V and 27 C, idle after calibration. Its
+transimpedance at the comparator input is 1.19 to 1.68 MOhm and its
+bandwidth 13.3 to 17.1 MHz over the corners, with 4.29 to 5.69 nA rms of
+input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
+is the smallest code whose shift at the comparator input is at least five
+times the output rms noise of the same run. A 200 nA, 10 ns echo fires
+exactly one stop pulse at every corner and on every mismatch sample, and a
+100 nA echo at tt.
+
+The row vote_noise is missed. With cal high the comparator input carries
+1.58 to 1.67 mV rms against the 1.5 mV that the project set for a majority
+of eight votes, after three recorded attempts to lower it. Its effect on the
+trim is shown by the 200-sample record below, in which no sample ends beyond
+4 mV.
+
+Typical curves
+--------------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``), and each picture
+names its generator. The transimpedance, noise and detect curves come from
+the data that the benches of the same ``make signoff`` run wrote, and the
+residual histogram from the last ``make record``.
+
+.. figure:: transimpedance.png
+
+   Transimpedance from in to the comparator input (``ac`` bench, mid-scale
+   trim, cal low) at the four corners, extracted core.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density (``noise`` bench), the output noise at the
+   comparator input over the mid-band transimpedance, extracted core.
+
+.. figure:: detect.png
+
+   Comparator input and stop around the 200 nA, 10 ns echo at tt (``detect``
+   bench). The threshold DAC lowers cmp_p, so the baseline sits the threshold
+   below the comparator's trip point at zero.
+
+.. figure:: residual_offset.png
+
+   Residual offset of 200 model samples at each slow corner, calibrated by
+   the logic with vote noise (``make record``, ``results/residual_offset.txt``).
+
+.. figure:: tia_core_layout.png
+
+   The drawn TIA core (``layout/tia_core.tcl``, pictured by
+   ``layout/plot_tia_core.py``).
+
+Start-up calibration
+--------------------
+
+After reset release the logic raises cal, which switches Ccal in ahead of
+post-amplifier stage 1 and narrows the channel to about 1 MHz, and waits 16
+cycles for the channel to settle from power-up. It then tries b5 down to b0
+and last the half unit. Each trial sets its bit, waits one settling cycle and
+counts eight synchronised comparator decisions after the synchroniser's two
+cycles of latency. A bit is kept when five or more of the eight still show
+stop low, the side it has at code zero. The search leaves the comparator
+input between minus half an LSB and zero, so the logic then raises the
+quarter unit, which centres the residual on zero. It drops cal and loads the
+threshold from thr_set, and done rises 97 cycles after reset release
+(9.63 us with a clock whose first edge comes 25 ns after release). at_limit
+rises with done when the search ended at code 0 with half low or at code 63
+with half high, which tells you that the offset may lie beyond the trim
+range.
+
+The transient trim of the whole channel on transistors is held to 4 mV on 40
+mismatch samples at each slow corner, but ngspice's devices make no noise in
+a transient. ``make record`` therefore calibrates 200 model samples at
+ss_cold and at ss_hot with the logic in d_cosim and a vote noise taken from
+the .noise run at the corner (1.60 and 1.67 mV rms, each value held 137 and
+139 ns to match its correlation one clock period apart). Each sample's offset
+is drawn from the spread of the offset bench's 40 mismatch samples (sigma
+20.3 and 18.4 mV) and its trim weights from the model bench's runs of the
+same samples. No sample ended beyond 4 mV at either corner (worst -3.47 mV
+at ss_cold and -3.33 mV at ss_hot), and calibration ended within 9.63 us in
+every sample. Before the quarter step, the search itself had left 9 and 7 samples
+beyond 4 mV.
+
+Channel model
+-------------
+
+``model/pukari_channel.va`` is a Verilog-A model of the channel from the
+input current to stop, compiled by OpenVAF (``make model``). It has the pins
+of the channel and two more: cmp, the noiseless comparator input, and noise,
+a voltage added at the comparator's decision. With s the Laplace variable
+and every voltage taken at the comparator input:
+
+- TIA: v_tia = zt_tia (1 + s/w_tia_zero) / (1 + s/w_tia_pole) / (1 + s/(w_tia q_tia) + s^2/w_tia^2) i_in
+- Rs pole: v_in = (v_tia + offset / (gain1 gain2)) / (1 + s tau), where tau is 1/w_in with cal low and 1/w_cal with cal high
+- stage 1: v_mid = (gain1 v_in + v_trim / gain2) / (1 + s/w_mid)
+- stage 2: v_cmp = (gain2 v_mid - v_thr) / (1 + s/w_out)
+- trim DAC: v_trim = sum of trim_wk over the set bits + half trim_half + quarter trim_quarter - centre, with the centre halfway between code 31 with the half unit and code 32
+- threshold DAC: v_thr = sum of thr_wk over the set bits
+- comparator: stop = vdd/2 (1 + y), with y = tanh(cmp_gain (v_cmp + noise - cmp_offset) / (vdd/2)) / (1 + s/w_cmp)
+
+The command bench ``model`` runs the TIA, the post-amplifier, both DACs and
+the comparator at the corner that ``signoff`` gives it, with the extracted
+TIA core, fits the parameters with NumPy and SciPy, simulates the model and
+the transistor channel, and prints the model's bandwidth error against the
+transistors (model_bandwidth). The trim steps are taken up from code 32,
+where the search decides. The parameters below are its fit in the same
+``make signoff`` run.
+
+.. include:: model_parameters.rst
+
+The model's bandwidth lay within 0.28 to 2.36 % of the transistor channel's
+(13.3 to 17.2 MHz) and its mid-band transimpedance within 0.52 %. The same
+bench prints the rms of the comparator-input noise with cal high and its
+correlation one clock period apart, which the 200-sample record uses for its
+vote noise.
+
+Calibration logic
+-----------------
+
+``pukari_cal`` was synthesised and routed by the kit's stock OpenROAD flow
+for sky130hd at 10 MHz (``flow/run.py`` in the same run). It holds 166 cells
+and 1,800 um2 after synthesis. The worst setup slack over the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
+derate is 77.9 ns and the worst hold slack 0.12 ns, with no routing, DRC or
+antenna violation.
+
+The logic bench ran 93 checks around the model, all passed: offsets of each
+sign, a DC input current, an offset halfway between two codes, offsets beyond
+each end of the range (at_limit rises), a second reset during calibration,
+a thr_set step during calibration, comparator noise that leaves every trial
+at its majority boundary, and a start wait of 40 cycles. The reset test in
+Icarus found no unknown output bit during reset or after release.
+
+Known limits
+------------
+
+- Noise in transient runs is an estimate. ngspice's devices are silent in
+  transient, so the 200-sample record draws its vote noise from the .noise
+  run at its corner.
+- The channel's offset is trimmed once, at reset. Drift with temperature
+  after calibration is not tracked.
+- Only the TIA core is drawn. The other blocks are schematics with estimated
+  wire loads, and the core's density and antenna rules were not run.
