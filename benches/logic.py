@@ -321,6 +321,8 @@ def deck(template, case, model, cosim, data):
         "RESET": reset_source(case),
         "STOP": spice_time(case.stop_time()),
         "DATA": str(data),
+        "VDD": f"{VDD}",
+        "SEED": "1",
     }
     values.update({f"SET{bit}": set_source(case, bit) for bit in range(6)})
     return fill(template, values)
@@ -530,11 +532,16 @@ def run_case(case, root, work, template, model, cosim):
     if case.wait != WAIT_CYCLES:
         cosim = build_variant(folder, root, case.wait)
 
-    # write and run the deck
     data = folder / f"{case.name}.dat"
-    deck_path = folder / f"{case.name}.sp"
-    deck_path.write_text(deck(template, case, model, cosim, data))
-    log_path = folder / f"{case.name}.log"
+    return simulate(deck(template, case, model, cosim, data), folder, case.name, case.stop_time())
+
+
+def simulate(deck_text, folder, name, stop, vdd=VDD):
+    """Run one filled deck in its folder and read the waves that it wrote."""
+    data = folder / f"{name}.dat"
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck_text)
+    log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -548,9 +555,9 @@ def run_case(case, root, work, template, model, cosim):
                or "aborted" in line]
     if trouble:
         raise BenchError(f"ngspice reports '{trouble[0]}', see {log_path}")
-    waves = read_waves(data)
-    if waves.time[-1] < case.stop_time() - 1e-9:
-        raise BenchError(f"{data} ends at {waves.time[-1]:g} s, before {case.stop_time():g} s")
+    waves = read_waves(data, vdd)
+    if waves.time[-1] < stop - 1e-9:
+        raise BenchError(f"{data} ends at {waves.time[-1]:g} s, before {stop:g} s")
     return waves
 
 

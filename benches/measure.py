@@ -6,12 +6,14 @@ import math
 import os
 import sys
 
+import numpy as np
+
 
 class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"no data file {path}")
@@ -20,8 +22,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds fewer than two samples")
     names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"{path} does not start with a time column")
+    if names[0] != scale:
+        raise MeasureError(f"{path} does not start with a {scale} column")
     columns = {name: [] for name in names}
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -32,10 +34,32 @@ def read_wrdata(path):
             raise MeasureError(f"{path} line {number} is not numeric") from None
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path} has time running backwards")
+    steps = columns[scale]
+    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise MeasureError(f"{path} has {scale} running backwards")
     return columns
+
+
+def read_columns(path, names, scale="frequency"):
+    """Scale and named columns of a wrdata file, as arrays, checked against the names expected."""
+    columns = read_wrdata(path, scale)
+    if list(columns)[1:] != list(names):
+        raise MeasureError(f"{path} has columns {list(columns)[1:]}, not {list(names)}")
+    arrays = {name: np.array(values) for name, values in columns.items()}
+    if not all(np.all(np.isfinite(values)) for values in arrays.values()):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return arrays[scale], {name: arrays[name] for name in names}
+
+
+def read_response(path, names=("h_re", "h_im")):
+    """Frequency and complex responses from pairs of real and imaginary columns."""
+    names = list(names)
+    if len(names) % 2:
+        raise MeasureError("responses come in real and imaginary pairs")
+    freq, columns = read_columns(path, names)
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError(f"{path} does not sweep upward in frequency")
+    return freq, [columns[names[k]] + 1j * columns[names[k + 1]] for k in range(0, len(names), 2)]
 
 
 def column(data, name):
@@ -225,22 +249,33 @@ def startup(data, vdd, supply_us, lsb_mv):
     }
 
 
-def logged_figure(path, name):
-    """A figure that the deck printed to its run log as 'name = value'."""
+def logged_figures(path):
+    """Figures that a deck printed to its log as 'name = value', the last of each name.
+
+    A name whose last value is not a number maps to None.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"no run log {path}")
-    found = None
+    found = {}
     with open(path) as handle:
         for line in handle:
             parts = line.split()
-            if len(parts) == 3 and parts[0] == name and parts[1] == "=":
+            if len(parts) == 3 and parts[1] == "=":
                 try:
-                    found = float(parts[2])
+                    found[parts[0]] = float(parts[2])
                 except ValueError:
-                    raise MeasureError(f"{name} in {path} is not a number") from None
-    if found is None:
-        raise MeasureError(f"{path} does not print {name}")
+                    found[parts[0]] = None
     return found
+
+
+def logged_figure(path, name):
+    """One figure that a deck printed to its log as 'name = value'."""
+    found = logged_figures(path)
+    if name not in found:
+        raise MeasureError(f"{path} does not print {name}")
+    if found[name] is None:
+        raise MeasureError(f"{name} in {path} is not a number")
+    return found[name]
 
 
 def supply_voltage():

@@ -11,10 +11,10 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
+import measure  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "pukari_channel.osdi")
-CLOCK_PERIOD = 100e-9
 
 # printed figures: model parameter, printed name, scale to the printed unit
 PRINTED = [
@@ -87,15 +87,23 @@ def run_deck(name, places, extra=None):
     return log
 
 
+def figures(log):
+    try:
+        return {name: value for name, value in measure.logged_figures(log).items()
+                if value is not None}
+    except measure.MeasureError as error:
+        fail(str(error))
+
+
 def block_runs(places):
     # the post-amplifier decks take the TIA's output common mode, the comparator its own
-    tia = fit.read_figures(run_deck("tia", places))
+    tia = figures(run_deck("tia", places))
     if "tia_cm" not in tia:
         fail("tia printed no tia_cm")
     level = {"$TIA_CM": f"{tia['tia_cm']:.6f}"}
     with ThreadPoolExecutor(max_workers=2) as pool:
         logs = list(pool.map(lambda name: run_deck(name, places, level), ["postamp", "idac6"]))
-    steps = fit.read_figures(logs[1])
+    steps = figures(logs[1])
     if "cmp_cm" not in steps:
         fail("idac6 printed no cmp_cm")
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -107,11 +115,11 @@ def block_runs(places):
 
 
 def fit_parameters(directory, steps, supply):
-    freq, (tia,) = fit.read_response(os.path.join(directory, "tia.dat"))
+    freq, (tia,) = measure.read_response(os.path.join(directory, "tia.dat"))
     pair = fit.fit_tia(freq, tia)
-    freq, (low, stage2) = fit.read_response(os.path.join(directory, "postamp_low.dat"),
+    freq, (low, stage2) = measure.read_response(os.path.join(directory, "postamp_low.dat"),
                                             ["s1_re", "s1_im", "s2_re", "s2_im"])
-    freq_cal, (cal,) = fit.read_response(os.path.join(directory, "postamp_cal.dat"),
+    freq_cal, (cal,) = measure.read_response(os.path.join(directory, "postamp_cal.dat"),
                                          ["s1_re", "s1_im"])
     if len(freq_cal) != len(freq) or abs(freq_cal[-1] / freq[-1] - 1) > 1e-9:
         fail("the cal-high sweep differs from the cal-low sweep")
@@ -124,10 +132,10 @@ def fit_parameters(directory, steps, supply):
     if missing:
         fail(f"idac6 printed no step for {missing}")
 
-    cmp_freq, cmp_columns = fit.read_columns(os.path.join(directory, "comparator_dc.dat"),
-                                             ["vd", "vout"])
+    _, cmp_columns = measure.read_columns(os.path.join(directory, "comparator_dc.dat"),
+                                          ["vd", "vout"], "v-sweep")
     transfer = fit.comparator_transfer(cmp_columns["vd"], cmp_columns["vout"], supply)
-    freq_chain, (chain,) = fit.read_response(os.path.join(directory, "comparator_ac.dat"),
+    freq_chain, (chain,) = measure.read_response(os.path.join(directory, "comparator_ac.dat"),
                                              ["c_re", "c_im"])
     chain_bw = fit.bandwidth(freq_chain, chain, reference=freq_chain[0])
 
@@ -180,7 +188,7 @@ def main():
     # fit the model's parameters
     try:
         parameters, errors = fit_parameters(directory, steps, supply)
-    except fit.FitError as error:
+    except (fit.FitError, measure.MeasureError) as error:
         fail(str(error))
     with open(os.path.join(directory, "model_card.spice"), "w") as handle:
         handle.write(model_card(parameters, supply))
@@ -191,19 +199,14 @@ def main():
     # simulate the model and compare bandwidths
     run_deck("model", places)
     try:
-        freq, (channel,) = fit.read_response(os.path.join(directory, "channel.dat"))
-        model_freq, (model,) = fit.read_response(os.path.join(directory, "model.dat"))
+        freq, (channel,) = measure.read_response(os.path.join(directory, "channel.dat"))
+        model_freq, (model,) = measure.read_response(os.path.join(directory, "model.dat"))
         channel_bw = fit.bandwidth(freq, channel)
         model_bw = fit.bandwidth(model_freq, model)
         channel_zt = abs(channel[0])
         model_zt = abs(model[0])
-        noise_freq, noise_columns = fit.read_columns(os.path.join(directory, "vote_noise.dat"),
-                                                     ["density"])
-        votes = fit.vote_noise(noise_freq, noise_columns["density"], CLOCK_PERIOD)
-    except fit.FitError as error:
+    except (fit.FitError, measure.MeasureError) as error:
         fail(str(error))
-    with open(os.path.join(directory, "vote_noise.json"), "w") as handle:
-        json.dump(votes, handle, indent=1)
 
     for name, printed, scale in PRINTED:
         print(f"{printed} = {parameters[name] * scale:.6g}")
@@ -214,9 +217,6 @@ def main():
     print(f"zt_error_pct = {100 * abs(model_zt / channel_zt - 1):.4g}")
     print(f"channel_bw_mhz = {channel_bw / 1e6:.6g}")
     print(f"bw_mhz = {model_bw / 1e6:.6g}")
-    print(f"vote_noise_mv = {votes['rms'] * 1e3:.4g}")
-    print(f"vote_correlation = {votes['correlation']:.4g}")
-    print(f"vote_hold_ns = {votes['hold'] * 1e9:.4g}")
     print(f"bw_error_pct = {100 * abs(model_bw / channel_bw - 1):.4g}")
 
 

@@ -29,6 +29,9 @@ echo "in_rms_na = $&in_rms_na"
 * comparator-input noise while calibrating
 alter vf_cal dc = $&vsup
 noise v(xdut.cmp_p, xdut.cmp_n) iecho dec 20 1k 200meg
+setplot noise3
+let density = onoise_spectrum
+wrdata vote_noise.dat density
 setplot noise4
 let cal_mv = onoise_total*1000
 echo "cal_noise_mv = $&cal_mv"

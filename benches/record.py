@@ -5,18 +5,21 @@ import glob
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import fit  # noqa: E402
+import logic  # noqa: E402
+import measure  # noqa: E402
 
 CONFIG = "signoff/pukari.toml"
 CORNERS = ["ss_cold", "ss_hot"]
@@ -27,7 +30,9 @@ SEEDS = {"ss_cold": 1101, "ss_hot": 2202}
 SIM = os.path.join(ROOT, "build", "signoff")
 WORK = os.path.join(ROOT, "build", "record")
 OSDI = os.path.join(ROOT, "build", "model", "pukari_channel.osdi")
-TEMPLATE = os.path.join(ROOT, "benches", "record", "sample.sp")
+COSIM = os.path.join(ROOT, "build", "rtl", "pukari_cal_cosim.so")
+TEMPLATE = os.path.join(ROOT, "benches", "logic", "channel.sp")
+CLOCK_PERIOD = 100e-9
 RESULTS = os.path.join(ROOT, "results", "residual_offset.txt")
 TRIM_WEIGHTS = [f"trim_w{bit}" for bit in range(6)] + ["trim_half", "trim_quarter"]
 
@@ -51,11 +56,7 @@ def printed(folder, name):
     """The last value printed under a name in a run folder's logs."""
     found = None
     for path in sorted(glob.glob(os.path.join(folder, "*.log"))):
-        with open(path) as handle:
-            for line in handle:
-                match = re.match(rf"^{name}\s*=\s*(\S+)\s*$", line.strip())
-                if match:
-                    found = float(match.group(1))
+        found = measure.logged_figures(path).get(name, found)
     if found is None or not math.isfinite(found):
         fail(f"no {name} in {folder}")
     return found
@@ -82,8 +83,6 @@ def corner_inputs(corner):
     """Spreads and figures that the model samples are drawn from."""
     base = signoff_sim("model", corner)
     nominal = read_parameters(os.path.join(base, corner))
-    with open(os.path.join(base, corner, "vote_noise.json")) as handle:
-        hold = json.load(handle)["hold"]
 
     base = signoff_sim("model", corner, TRANSISTOR_SAMPLES)
     weights = np.array([[read_parameters(folder)[name] for name in TRIM_WEIGHTS]
@@ -93,8 +92,15 @@ def corner_inputs(corner):
     offsets = np.array([printed(folder, "pretrim_signed_mv")
                         for folder in sample_folders(base, corner)]) * 1e-3
 
+    # size the vote noise and its hold time from the same .noise run with cal high
     base = signoff_sim("noise", corner)
     noise = printed(os.path.join(base, corner), "cal_noise_mv") * 1e-3
+    try:
+        freq, columns = measure.read_columns(os.path.join(base, corner, "vote_noise.dat"),
+                                             ["density"])
+        hold = fit.vote_noise(freq, columns["density"], CLOCK_PERIOD)["hold"]
+    except (fit.FitError, measure.MeasureError) as error:
+        fail(f"noise at {corner}: {error}")
 
     return {"nominal": nominal, "weights": weights, "offsets": offsets, "noise": noise,
             "hold": hold, "vdd": corner_supply(corner)}
@@ -126,68 +132,44 @@ def draw(inputs, corner):
     return samples
 
 
-class RecordError(Exception):
-    pass
-
-
-def parse_sample(text, vdd):
-    """Residual, calibration time and final code printed by one sample's run."""
-    if "rror" in text:
-        raise RecordError("ngspice reported an error")
-    figures = {}
-    for line in text.splitlines():
-        match = re.match(r"^(residual_mv|cal_time_us|half_level|quarter_level|limit_level) = (\S+)$",
-                         line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RecordError(f"unreadable line {line.strip()!r}") from None
-        match = re.match(r"^trim_levels = (.*)$", line.strip())
-        if match:
-            levels = match.group(1).split()
-            if len(levels) != 6:
-                raise RecordError(f"unreadable line {line.strip()!r}")
-            try:
-                figures["code"] = sum((float(level) > vdd / 2) << bit
-                                      for bit, level in enumerate(levels))
-            except ValueError:
-                raise RecordError(f"unreadable line {line.strip()!r}") from None
-    needed = {"residual_mv", "cal_time_us", "half_level", "quarter_level", "limit_level", "code"}
-    if not needed <= figures.keys():
-        raise RecordError(f"no {sorted(needed - figures.keys())} printed")
-    figures["half"] = int(figures.pop("half_level") > vdd / 2)
-    figures["quarter"] = int(figures.pop("quarter_level") > vdd / 2)
-    figures["at_limit"] = int(figures.pop("limit_level") > vdd / 2)
+def outcome(waves, release):
+    """Final code, residual and calibration time of one sample's run."""
+    end = waves.time[-1] - CLOCK_PERIOD / 2
+    done = waves.rises(logic.DONE, release)
+    figures = {
+        "code": waves.bus(logic.TRIM, end),
+        "half": waves.level(logic.HALF, end),
+        "quarter": waves.level(logic.QUARTER, end),
+        "at_limit": waves.level(logic.LIMIT, end),
+    }
+    undefined = [name for name, value in figures.items() if value is None]
+    if undefined or not done:
+        raise logic.BenchError(f"undefined {undefined} or no done at the end of the run")
+    figures["residual_mv"] = waves.value("v(cmp)", end) * 1e3
+    figures["cal_time_us"] = (done[0] - release) * 1e6
     return figures
 
 
 def run_sample(corner, index, parameters, inputs):
-    folder = os.path.join(WORK, corner)
-    card = os.path.join(folder, f"card_{index}.spice")
-    with open(card, "w") as handle:
-        handle.write(".model channel pukari_channel\n")
-        handle.writelines(f"+ {name}={value:.9e}\n" for name, value in parameters.items())
+    folder = Path(WORK) / corner
+    release = logic.RELEASE + 0.5e-9
+    stop = logic.edge_time(release, logic.done_edge(logic.WAIT_CYCLES)) + logic.AFTER_DONE
+    name = f"sample_{index}"
+    values = {
+        "MODEL": OSDI, "MODEL_CARD": logic.model_card(parameters), "COSIM": COSIM,
+        "CURRENT": "0", "RESET": logic.reset_source(logic.Case(name, "")),
+        "NOISE": f"DC 0 trrandom(2 {inputs['hold']:.6e} 0 {inputs['noise']:.6e} 0)",
+        "STOP": logic.spice_time(stop), "DATA": str(folder / f"{name}.dat"),
+        "VDD": f"{inputs['vdd']}", "SEED": str(SEEDS[corner] + index),
+    }
+    values.update({f"SET{bit}": "DC 0" for bit in range(6)})
     with open(TEMPLATE) as handle:
-        text = handle.read()
-    places = {"$OSDI": OSDI, "$VDD": f"{inputs['vdd']}", "$DIR/$CARD": card, "$ROOT": ROOT,
-              "$NOISE_TS": f"{inputs['hold']:.6e}", "$NOISE_RMS": f"{inputs['noise']:.6e}",
-              "$SEED": str(SEEDS[corner] + index)}
-    for token, value in places.items():
-        text = text.replace(token, value)
-    deck = os.path.join(folder, f"sample_{index}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, cwd=folder)
-    with open(os.path.join(folder, f"sample_{index}.log"), "w") as handle:
-        handle.write(result.stdout)
+        text = logic.fill(handle.read(), values)
     try:
-        figures = parse_sample(result.stdout, inputs["vdd"])
-    except RecordError as error:
-        fail(f"sample {index} at {corner}: {error}, see {deck}")
-    if result.returncode != 0:
-        fail(f"sample {index} at {corner} failed, see {deck}")
+        figures = outcome(logic.simulate(text, folder, name, stop, inputs["vdd"]), release)
+    except (logic.BenchError, OSError) as error:
+        fail(f"sample {index} at {corner}: {error}")
+    os.remove(folder / f"{name}.dat")
     if not figures["quarter"]:
         fail(f"sample {index} at {corner} ended without the quarter unit")
 
@@ -199,8 +181,9 @@ def run_sample(corner, index, parameters, inputs):
 
 
 def main():
-    if not os.path.isfile(OSDI):
-        fail(f"no compiled model {OSDI}; run make model")
+    for path, target in [(OSDI, "make model"), (COSIM, "make rtl")]:
+        if not os.path.isfile(path):
+            fail(f"no {path}; run {target}")
     records = {}
     summary = {}
     for corner in CORNERS:

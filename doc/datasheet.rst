@@ -214,14 +214,15 @@ range.
 The transient trim of the whole channel on transistors is held to 4 mV on 40
 mismatch samples at each slow corner, but ngspice's devices make no noise in
 a transient. ``make record`` therefore calibrates 200 model samples at
-ss_cold and at ss_hot with the logic in d_cosim and a vote noise taken from
-the .noise run at the corner (1.60 and 1.67 mV rms, each value held 137 and
-139 ns to match its correlation one clock period apart). Each sample's offset
+ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
+deck, and a vote noise taken from the noise bench's .noise run with cal high
+at the corner (1.60 and 1.67 mV rms, each value held 137 and 139 ns to match
+the correlation that its spectrum gives one clock period apart). Each sample's offset
 is drawn from the spread of the offset bench's 40 mismatch samples (sigma
 20.3 and 18.4 mV) and its trim weights from the model bench's runs of the
-same samples. No sample ended beyond 4 mV at either corner (worst -3.47 mV
-at ss_cold and -3.33 mV at ss_hot), and calibration ended within 9.63 us in
-every sample. Before the quarter step, the search itself had left 9 and 7 samples
+same samples. No sample ended beyond 4 mV at either corner (worst -3.40 mV
+at ss_cold and -3.57 mV at ss_hot), and calibration ended within 9.63 us in
+every sample. Before the quarter step, the search itself had left 2 and 8 samples
 beyond 4 mV.
 
 Channel model
@@ -252,10 +253,7 @@ where the search decides. The parameters below are its fit in the same
 .. include:: model_parameters.rst
 
 The model's bandwidth lay within 0.28 to 2.36 % of the transistor channel's
-(13.3 to 17.2 MHz) and its mid-band transimpedance within 0.52 %. The same
-bench prints the rms of the comparator-input noise with cal high and its
-correlation one clock period apart, which the 200-sample record uses for its
-vote noise.
+(13.3 to 17.2 MHz) and its mid-band transimpedance within 0.52 %.
 
 Calibration logic
 -----------------

@@ -139,7 +139,7 @@ name. Figures are those of the run recorded in the README.
        LSB and zero.
      - Project row vote_noise (at most 1.5 mV at every corner), pending with
        its best figure. ``make record``: with the centring step no model
-       sample of 200 ends beyond 4 mV at ss_cold or ss_hot, against 9 and 7
+       sample of 200 ends beyond 4 mV at ss_cold or ss_hot, against 2 and 8
        from the search alone. ``logic`` checks that the quarter unit rises
        one cycle before done.
    * - R3

@@ -247,8 +247,8 @@ The first model sample of the residual record, with a trrandom source on the
 comparator's noise input, stopped advancing at a clock edge (6.025 us) and
 ran for 11 minutes. The same deck without the noise ran in 0.2 s, and so did
 one with 0.1 mV of noise once the transient had a maximum step. The cause
-inside the solver was not traced. Every record deck now runs with a maximum
-step of 1 ns (``tran 1n 11u 0 1n``), about 0.3 s a sample.
+inside the solver was not traced. The model deck that the logic bench and the
+record share now runs with a maximum step of 1 ns, about 0.3 s a sample.
 
 Trim weights taken far from balance
 -----------------------------------
@@ -268,13 +268,16 @@ weights jointly with their covariance over the 40 samples.
 Residual one-sided after the search
 -----------------------------------
 
-With the weights mended, the search alone still left 9 of 200 model samples
-at ss_cold and 7 at ss_hot beyond 4 mV (``make record``, search_mv column of
+With the weights mended, the search alone still left 2 of 200 model samples
+at ss_cold and 8 at ss_hot beyond 4 mV (``make record``, search_mv column of
 ``results/residual_offset.txt``). The keep rule leaves the comparator input
 between minus half an LSB and zero, so a vote error on b0 or the half unit
 adds to a residual that is already up to 2.7 mV. The trim DAC gained a
 quarter unit (two half-unit sinks stacked, because the kit's nfet bins end
 short of 32 um), which the logic raises when the last trial ends, as design
 review R2 proposed. The record then has no sample beyond 4 mV at either
-corner (worst -3.47 mV at ss_cold), and ``trim_search`` at ss_hot reads at
-most 1.38 mV over its 40 samples, against 2.86 mV before.
+corner (worst -3.57 mV at ss_hot), and ``trim_search`` at ss_hot reads at
+most 1.38 mV over its 40 samples, against 2.86 mV before. Over the three
+record runs made while its deck changed, each with its own noise draws, the
+search alone left 1 to 9 samples beyond 4 mV at each corner and the centred
+result none. The figures above are from the last of them.

@@ -6,7 +6,6 @@ import csv
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -15,8 +14,10 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import fit  # noqa: E402
+import measure  # noqa: E402
 
 DOC = os.path.join(ROOT, "doc")
 RUN = os.path.join(ROOT, "build", "signoff", "pukari", "spec")
@@ -53,14 +54,13 @@ class PlotError(Exception):
     pass
 
 
-def read_columns(path, names):
+def read_columns(path, names, scale="frequency"):
     if not os.path.isfile(path):
         raise PlotError(f"no data file {path}; run make signoff first")
     try:
-        scale, columns = fit.read_columns(path, names)
-    except fit.FitError as error:
+        return measure.read_columns(path, names, scale)
+    except measure.MeasureError as error:
         raise PlotError(str(error)) from None
-    return scale, columns
 
 
 def caption(figure, text=SIGNOFF_CAPTION):
@@ -121,22 +121,17 @@ def noise_density():
 
 
 def printed(path, name):
-    found = None
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(rf"^{name} = (\S+)$", line.strip())
-            if match:
-                found = float(match.group(1))
-    if found is None:
-        raise PlotError(f"no {name} in {path}")
-    return found
+    try:
+        return measure.logged_figure(path, name)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def detect():
     plt = pyplot()
     folder = os.path.join(RUN, "detect", "tt")
     names = ["v(stop)", "v(done)", "v(xdut.cmp_p)", "v(xdut.cmp_n)"]
-    time, data = read_columns(os.path.join(folder, "detect.dat"), names)
+    time, data = read_columns(os.path.join(folder, "detect.dat"), names, "time")
     threshold = printed(os.path.join(folder, "run.log"), "thr_mv")
     code = printed(os.path.join(folder, "run.log"), "thr_code")
     time = time * 1e6

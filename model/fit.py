@@ -1,7 +1,6 @@
 """Parameter fits of the Pukari channel model."""
 
 import math
-import os
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -31,58 +30,6 @@ def one_pole(freq, gain, pole):
 
 def stage1(freq, gain, f_in, f_mid):
     return gain / ((1 + 1j * freq / f_in) * (1 + 1j * freq / f_mid))
-
-
-# Data
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file, checked against the names expected."""
-    if not os.path.isfile(path):
-        raise FitError(f"no data file {path}")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 3:
-        raise FitError(f"{path} holds fewer than two points")
-    header = rows[0]
-    if header[1:] != names:
-        raise FitError(f"{path} has columns {header[1:]}, not {names}")
-    try:
-        data = np.array([[float(field) for field in row] for row in rows[1:]])
-    except ValueError:
-        raise FitError(f"{path} holds a field that is not a number") from None
-    if data.shape[1] != len(header):
-        raise FitError(f"{path} has rows of unequal length")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path} holds a value that is not finite")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
-
-
-def read_response(path, names=("h_re", "h_im")):
-    """Frequency and complex responses from pairs of real and imaginary columns."""
-    names = list(names)
-    if len(names) % 2:
-        raise FitError("responses come in real and imaginary pairs")
-    freq, columns = read_columns(path, names)
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise FitError(f"{path} does not sweep upward in frequency")
-    return freq, [columns[names[k]] + 1j * columns[names[k + 1]] for k in range(0, len(names), 2)]
-
-
-def read_figures(path):
-    """name = number lines of an ngspice log."""
-    if not os.path.isfile(path):
-        raise FitError(f"no log {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            parts = line.split("=")
-            if len(parts) != 2:
-                continue
-            name = parts[0].strip()
-            try:
-                figures[name] = float(parts[1])
-            except ValueError:
-                continue
-    return figures
 
 
 # Fits

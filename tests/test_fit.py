@@ -13,21 +13,10 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit  # noqa: E402
 
 FREQ = np.logspace(4, math.log10(200e6), 151)
-CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def close(value, expected, tolerance=0.02):
     return abs(value / expected - 1) <= tolerance
-
-
-def write_response(path, freq, responses, names):
-    with open(path, "w") as handle:
-        handle.write(" frequency " + " ".join(names) + "\n")
-        for index, point in enumerate(freq):
-            fields = []
-            for response in responses:
-                fields += [f"{response[index].real:.10e}", f"{response[index].imag:.10e}"]
-            handle.write(f" {point:.10e} " + " ".join(fields) + "\n")
 
 
 def test_tia_fit_recovers_known_response():
@@ -91,34 +80,6 @@ def test_comparator_that_never_switches_fails():
     vd = np.linspace(-5e-3, 5e-3, 101)
     with pytest.raises(fit.FitError):
         fit.comparator_transfer(vd, np.zeros(101), 1.8)
-
-
-def test_response_file_round_trip(tmp_path):
-    print("reading a written response back")
-    path = tmp_path / "tia.dat"
-    response = fit.one_pole(FREQ, 5.0, 20e6)
-    write_response(path, FREQ, [response], ["h_re", "h_im"])
-    freq, (read,) = fit.read_response(str(path))
-    assert np.allclose(freq, FREQ)
-    assert np.allclose(read, response)
-
-
-def test_missing_response_file_fails(tmp_path):
-    print("reading a response file that is not there")
-    with pytest.raises(fit.FitError):
-        fit.read_response(str(tmp_path / "absent.dat"))
-
-
-def test_garbled_response_file_fails():
-    print("reading a garbled response file")
-    with pytest.raises(fit.FitError):
-        fit.read_response(os.path.join(CASES, "garbled_response.dat"))
-
-
-def test_response_with_wrong_columns_fails():
-    print("reading a response file whose columns are not the ones asked for")
-    with pytest.raises(fit.FitError):
-        fit.read_response(os.path.join(CASES, "garbled_response.dat"), ["s1_re", "s1_im"])
 
 
 def test_vote_noise_of_a_first_order_spectrum():

@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -12,6 +14,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import logic  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
+ROOT = os.path.dirname(HERE)
 PARAMETERS = logic.MODEL_PARAMETERS
 VDD = 1.8
 
@@ -264,3 +267,29 @@ def test_bad_reset_log_is_refused(name):
 def test_empty_reset_log_is_refused():
     with pytest.raises(logic.BenchError):
         logic.parse_reset_log("")
+
+
+# reset test in Icarus
+
+def reset_tree(tmp_path, patch=None):
+    """A copy of the RTL and the reset testbench, with a planted bug applied if given."""
+    root = tmp_path / "tree"
+    for relative in ["rtl/pukari_cal.sv", "benches/logic/reset_tb.sv"]:
+        (root / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(ROOT, relative), root / relative)
+    if patch:
+        with open(os.path.join(CASES, patch)) as handle:
+            subprocess.run(["patch", "-p1", "-s"], cwd=root, stdin=handle, check=True)
+    work = tmp_path / "work"
+    work.mkdir()
+    return root, work
+
+
+def test_reset_test_passes_the_rtl(tmp_path):
+    print("running the Icarus reset test on the RTL")
+    assert logic.reset_test(*reset_tree(tmp_path)) == 0
+
+
+def test_reset_test_counts_an_output_left_unreset(tmp_path):
+    print("running the Icarus reset test on RTL whose reset leaves at_limit unknown")
+    assert logic.reset_test(*reset_tree(tmp_path, "reset_at_limit_not_cleared.patch")) == 1

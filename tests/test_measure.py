@@ -4,6 +4,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -230,6 +231,13 @@ def test_logged_figure(tmp_path):
         measure.logged_figure(str(tmp_path / "absent.log"), "trim_lsb_mv")
 
 
+def test_logged_figures_keep_the_last_of_each_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("cmp_cm = 1.17\ncircuit = pukari\ntrim_vt0 = 5.1e-3\ntrim_vt0 = 5.3e-3\n")
+    found = measure.logged_figures(str(log))
+    assert found == {"cmp_cm": pytest.approx(1.17), "circuit": None, "trim_vt0": pytest.approx(5.3e-3)}
+
+
 def test_power_from_supply_current(tmp_path):
     times = grid(12e-6, 5e-9)
     rows = [[t, 0.0, VDD if t > 9.8e-6 else 0.0, -4e-3 if t > 9.9e-6 else -1e-3] for t in times]
@@ -306,3 +314,46 @@ def test_main_needs_the_supply(monkeypatch, tmp_path):
     times = grid(12e-6, 1e-9)
     path = write(tmp_path / "detect.dat", NAMES, channel(times, 9.8e-6, []))
     assert measure.main(["detect", "--data", path]) == 1
+
+
+# frequency responses
+RESPONSE_FREQ = np.logspace(4, 8, 81)
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def write_response(path, freq, responses, names):
+    with open(path, "w") as handle:
+        handle.write(" frequency " + " ".join(names) + "\n")
+        for index, point in enumerate(freq):
+            fields = []
+            for response in responses:
+                fields += [f"{response[index].real:.10e}", f"{response[index].imag:.10e}"]
+            handle.write(f" {point:.10e} " + " ".join(fields) + "\n")
+
+
+def test_response_file_round_trip(tmp_path):
+    print("reading a written response back")
+    path = tmp_path / "tia.dat"
+    response = 5.0 / (1 + 1j * RESPONSE_FREQ / 20e6)
+    write_response(path, RESPONSE_FREQ, [response], ["h_re", "h_im"])
+    freq, (read,) = measure.read_response(str(path))
+    assert np.allclose(freq, RESPONSE_FREQ)
+    assert np.allclose(read, response)
+
+
+def test_missing_response_file_fails(tmp_path):
+    print("reading a response file that is not there")
+    with pytest.raises(measure.MeasureError):
+        measure.read_response(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_response_file_fails():
+    print("reading a garbled response file")
+    with pytest.raises(measure.MeasureError):
+        measure.read_response(os.path.join(CASES, "garbled_response.dat"))
+
+
+def test_response_with_wrong_columns_fails():
+    print("reading a response file whose columns are not the ones asked for")
+    with pytest.raises(measure.MeasureError):
+        measure.read_response(os.path.join(CASES, "garbled_response.dat"), ["s1_re", "s1_im"])

@@ -1,7 +1,7 @@
 Pukari calibration logic around the channel model
 
 * benches/logic.py fills in the fields between @ signs for each case.
-.param vdd=1.8
+.param vdd=@VDD@
 
 .control
 pre_osdi @MODEL@
@@ -59,7 +59,10 @@ Nchan vdd 0 in cal trim0 trim1 trim2 trim3 trim4 trim5 half quarter
 
 .control
 set num_threads=1
-tran 1n @STOP@
+set rndseed=@SEED@
+
+* limit the step to 1 ns; without it a trrandom noise source stalled a run at a clock edge
+tran 1n @STOP@ 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata @DATA@ v(clk_a) v(rst_a) v(stop) v(cmp) v(noise)

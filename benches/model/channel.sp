@@ -25,18 +25,10 @@ Vl_cal l_cal 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let vsup = @vdd[dc]
 ac dec 20 10k 200meg
 let h = v(xdut.cmp_p) - v(xdut.cmp_n)
 let h_re = real(h)
 let h_im = imag(h)
 wrdata $DIR/channel.dat h_re h_im
-
-* comparator-input noise density with cal high, for the vote noise
-alter vl_cal dc = $&vsup
-noise v(xdut.cmp_p, xdut.cmp_n) iecho dec 20 1k 200meg
-setplot noise1
-let density = onoise_spectrum
-wrdata $DIR/vote_noise.dat density
 .endc
 .end

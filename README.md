@@ -133,7 +133,7 @@ four planted faults were caught in the same run:
 The 200-sample residual record (`make record`, `results/residual_offset.txt`)
 calibrated 200 model samples at each slow corner with vote noise sized from
 the noise bench. No sample ended beyond 4 mV at either corner, and the search
-alone, before the quarter step, left 9 at ss_cold and 7 at ss_hot beyond it.
+alone, before the quarter step, left 2 at ss_cold and 8 at ss_hot beyond it.
 
 ## Sign-off
 
@@ -236,13 +236,14 @@ Icarus. `flow/run.py` runs the stock flow on `pukari_cal` for sky130hd at
 (`flow/config.mk`, `flow/constraint.sdc`), and counts the routed block's
 violations. The flow's own `make lvs` fails as installed and is not run.
 
-The residual record (`benches/record.py`) draws each model sample's offset
-from the offset bench's 40 mismatch samples and its trim weights jointly
-from the model bench's runs of the same samples. Vote noise is a seeded
-trrandom source with the rms of the noise bench's cal_noise_mv at that
-corner, held for the time that gives its correlation one clock period apart.
-Because ngspice's devices are silent in transient, that noise is an estimate
-from .noise.
+The residual record (`benches/record.py`) runs each model sample through the
+logic bench's deck. It draws the sample's offset from the offset bench's 40
+mismatch samples and its trim weights jointly from the model bench's runs of
+the same samples. Vote noise is a seeded trrandom source with the rms of the
+noise bench's cal_noise_mv at that corner, held for the time that gives the
+correlation of the same run's spectrum one clock period apart. Because
+ngspice's devices are silent in transient, that noise is an estimate from
+.noise.
 
 The crossings are slow and cold (ss, 1.62 V, -40 C), fast and hot at low
 supply (ff, 1.62 V, 85 C), typical transistors with resistors and capacitors
