@@ -87,7 +87,7 @@ signoff: rtl model layout
 
 pending:
 	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 unit:
 	python3 -m pytest -q tests

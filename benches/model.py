@@ -27,8 +27,10 @@ PRINTED = [
     ("f_cal", "f_cal_mhz", 1e-6),
     ("gain1", "gain1", 1),
     ("f_mid", "f_mid_mhz", 1e-6),
+    ("f_mid_cal", "f_mid_cal_mhz", 1e-6),
     ("gain2", "gain2", 1),
     ("f_out", "f_out_mhz", 1e-6),
+    ("f_out_cal", "f_out_cal_mhz", 1e-6),
 ] + [(f"trim_w{bit}", f"trim_w{bit}_mv", 1e3) for bit in range(6)] + [
     ("trim_half", "trim_half_mv", 1e3),
     ("trim_quarter", "trim_quarter_mv", 1e3),
@@ -117,14 +119,16 @@ def block_runs(places):
 def fit_parameters(directory, steps, supply):
     freq, (tia,) = measure.read_response(os.path.join(directory, "tia.dat"))
     pair = fit.fit_tia(freq, tia)
-    freq, (low, stage2) = measure.read_response(os.path.join(directory, "postamp_low.dat"),
-                                            ["s1_re", "s1_im", "s2_re", "s2_im"])
-    freq_cal, (cal,) = measure.read_response(os.path.join(directory, "postamp_cal.dat"),
-                                         ["s1_re", "s1_im"])
+    columns = ["rs_re", "rs_im", "s1_re", "s1_im", "s2_re", "s2_im"]
+    freq, (rs, stage1, stage2) = measure.read_response(
+        os.path.join(directory, "postamp_low.dat"), columns)
+    freq_cal, (rs_cal, stage1_cal, stage2_cal) = measure.read_response(
+        os.path.join(directory, "postamp_cal.dat"), columns)
     if len(freq_cal) != len(freq) or abs(freq_cal[-1] / freq[-1] - 1) > 1e-9:
         fail("the cal-high sweep differs from the cal-low sweep")
-    first = fit.fit_stage1(freq, low, cal)
+    first = fit.fit_stage1(freq, stage1, stage1_cal, rs, rs_cal)
     second = fit.fit_one_pole(freq, stage2)
+    second_cal = fit.fit_one_pole(freq, stage2_cal)
 
     names = [f"trim_vt{bit}" for bit in range(5)] + ["trim_vth", "trim_vtq", "trim_centre_step"]
     names += [f"thr_vh{bit}" for bit in range(6)]
@@ -143,7 +147,9 @@ def fit_parameters(directory, steps, supply):
         "zt_tia": pair["gain"], "f_tia": pair["f0"], "q_tia": pair["q"],
         "f_tia_zero": pair["f_zero"], "f_tia_pole": pair["f_pole"],
         "f_in": first["f_in"], "f_cal": first["f_cal"], "gain1": first["gain"],
-        "f_mid": first["f_mid"], "gain2": second["gain"], "f_out": second["pole"],
+        "f_mid": first["f_mid"], "f_mid_cal": first["f_mid_cal"],
+        "gain2": second["gain"], "f_out": second["pole"],
+        "f_out_cal": second_cal["pole"],
         "trim_half": steps["trim_vth"],
         "trim_quarter": steps["trim_vtq"],
         "offset": 0.0,
@@ -157,7 +163,8 @@ def fit_parameters(directory, steps, supply):
                              + sum(steps[f"trim_vt{bit}"] for bit in range(5)))
     for bit in range(6):
         parameters[f"thr_w{bit}"] = steps[f"thr_vh{bit}"]
-    errors = {"tia": pair["error"], "stage1": first["error"], "stage2": second["error"]}
+    errors = {"tia": pair["error"], "stage1": first["error"], "stage1_cal": first["error_cal"],
+              "stage2": second["error"], "stage2_cal": second_cal["error"]}
     return parameters, errors
 
 

@@ -47,6 +47,20 @@ XRLhighn vdd outn vss sky130_fd_pr__res_high_po w=1 l=75 ; matched to RLhighp
 XCoutp vss outp vss vss sky130_fd_pr__nfet_01v8 w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.35 pF gate, pole near 26 MHz with the comparator
 XCoutn vss outn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Coutp
 
+* vote filters
+* While cal is high these capacitors narrow stage 1's load and stage 2's output, which
+* removes the post-amplifier noise that Ccal cannot reach. The trim steps land on mid, so
+* each pole stays under 15 ns (10.2 and 13.4 ns at ss_hot) and a 32-code step settles to
+* 0.3 % within the trial's first cycle.
+XCmcalp mid_p mbot_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, mid pole near 20 MHz while cal is high
+XCmcaln mid_n mbot_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; matched to Cmcalp
+XMmcalp mbot_p cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 300 Ohm on, zero above 500 MHz
+XMmcaln mbot_n cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mmcalp
+XCocalp outp obot_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, stage 2 pole near 15 MHz while cal is high
+XCocaln outn obot_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; matched to Cocalp
+XMocalp obot_p cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 300 Ohm on, zero above 500 MHz
+XMocaln obot_n cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mocalp
+
 * estimated wire loads
 Cwmidp mid_p vss 15f ; stage 1 to stage 2 and the trim DAC
 Cwmidn mid_n vss 15f
@@ -55,10 +69,15 @@ Cwoutn outn vss 15f
 Cwfinp fin_p vss 20f ; Ccal top plate strap
 Cwfinn fin_n vss 20f
 
-* Ccal bottom plates to substrate, which the kit's MIM model leaves out
-* The estimate is the metal-3 plate of 108 by 108 um over field oxide, from the kit's Magic
-* extraction rules (12.4 aF/um2 of area and 41 aF/um of edge). The plates float while cal is low.
+* MIM bottom plates to substrate, which the kit's MIM model leaves out
+* The estimate is the metal-3 plate over field oxide, from the kit's Magic extraction rules
+* (12.4 aF/um2 of area and 41 aF/um of edge), 108 by 108 um for Ccal and 20 by 20 um for
+* the vote filters, plus the switch drain. The plates float while cal is low.
 Cwbotp bot_p vss 162f
 Cwbotn bot_n vss 162f
+Cwobotp obot_p vss 9f
+Cwobotn obot_n vss 9f
+Cwmbotp mbot_p vss 9f
+Cwmbotn mbot_n vss 9f
 
 .ends postamp

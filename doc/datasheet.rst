@@ -146,18 +146,16 @@ of the first cut, and tia_core_phase_margin judges the extracted core alone.
 
 The channel draws 6.52 mW at 1.8 V and 27 C, idle after calibration. Its
 transimpedance at the comparator input is 1.19 to 1.68 MOhm and its
-bandwidth 13.3 to 17.1 MHz over the corners, with 4.29 to 5.69 nA rms of
+bandwidth 13.2 to 17.0 MHz over the corners, with 4.27 to 5.66 nA rms of
 input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
 is the smallest code whose shift at the comparator input is at least five
 times the output rms noise of the same run. A 200 nA, 10 ns echo fires
 exactly one stop pulse at every corner and on every mismatch sample, and a
 100 nA echo at tt.
 
-The row vote_noise is missed. With cal high the comparator input carries
-1.58 to 1.67 mV rms against the 1.5 mV that the project set for a majority
-of eight votes, after three recorded attempts to lower it. Its effect on the
-trim is shown by the 200-sample record below, in which no sample ends beyond
-4 mV.
+With cal high the comparator input carries 1.34 to 1.39 mV rms, within the
+1.5 mV that the project set for a majority of eight votes (vote_noise). Its
+effect on the trim is shown by the 200-sample record below.
 
 Typical curves
 --------------
@@ -197,7 +195,9 @@ Start-up calibration
 --------------------
 
 After reset release the logic raises cal, which switches Ccal in ahead of
-post-amplifier stage 1 and narrows the channel to about 1 MHz, and waits 16
+post-amplifier stage 1 and narrows the channel to about 1 MHz, switches
+capacitors onto stage 1's loads and stage 2's outputs that narrow the
+post-amplifier's own noise to about 15 MHz, and waits 16
 cycles for the channel to settle from power-up. It then tries b5 down to b0
 and last the half unit. Each trial sets its bit, waits one settling cycle and
 counts eight synchronised comparator decisions after the synchroniser's two
@@ -216,14 +216,15 @@ mismatch samples at each slow corner, but ngspice's devices make no noise in
 a transient. ``make record`` therefore calibrates 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
-at the corner (1.60 and 1.67 mV rms, each value held 137 and 139 ns to match
-the correlation that its spectrum gives one clock period apart). Each sample's offset
-is drawn from the spread of the offset bench's 40 mismatch samples (sigma
-20.3 and 18.4 mV) and its trim weights from the model bench's runs of the
-same samples. No sample ended beyond 4 mV at either corner (worst -3.40 mV
-at ss_cold and -3.57 mV at ss_hot), and calibration ended within 9.63 us in
-every sample. Before the quarter step, the search itself had left 2 and 8 samples
-beyond 4 mV.
+at the corner (1.34 and 1.39 mV rms, each value held 164 and 169 ns to match
+the correlation that its spectrum gives one clock period apart). Each
+sample's offset is drawn from the spread of the offset bench's 40 mismatch
+samples (sigma 19.5 and 17.7 mV) and its trim weights from the model bench's
+runs of the same samples. No sample ended beyond 4 mV at either corner
+(worst -3.11 mV at ss_cold and -2.96 mV at ss_hot), the residual's sigma was
+1.24 and 1.15 mV, and calibration ended within 9.63 us in every sample.
+Before the quarter step, the search itself had left 7 and 3 samples beyond
+4 mV.
 
 Channel model
 -------------
@@ -236,8 +237,8 @@ and every voltage taken at the comparator input:
 
 - TIA: v_tia = zt_tia (1 + s/w_tia_zero) / (1 + s/w_tia_pole) / (1 + s/(w_tia q_tia) + s^2/w_tia^2) i_in
 - Rs pole: v_in = (v_tia + offset / (gain1 gain2)) / (1 + s tau), where tau is 1/w_in with cal low and 1/w_cal with cal high
-- stage 1: v_mid = (gain1 v_in + v_trim / gain2) / (1 + s/w_mid)
-- stage 2: v_cmp = (gain2 v_mid - v_thr) / (1 + s/w_out)
+- stage 1: v_mid = (gain1 v_in + v_trim / gain2) / (1 + s/w_mid) with cal low, and the same with w_mid_cal while cal is high
+- stage 2: v_cmp = (gain2 v_mid - v_thr) / (1 + s/w_out) with cal low, and the same with w_out_cal while cal is high
 - trim DAC: v_trim = sum of trim_wk over the set bits + half trim_half + quarter trim_quarter - centre, with the centre halfway between code 31 with the half unit and code 32
 - threshold DAC: v_thr = sum of thr_wk over the set bits
 - comparator: stop = vdd/2 (1 + y), with y = tanh(cmp_gain (v_cmp + noise - cmp_offset) / (vdd/2)) / (1 + s/w_cmp)
@@ -252,8 +253,8 @@ where the search decides. The parameters below are its fit in the same
 
 .. include:: model_parameters.rst
 
-The model's bandwidth lay within 0.28 to 2.36 % of the transistor channel's
-(13.3 to 17.2 MHz) and its mid-band transimpedance within 0.52 %.
+The model's bandwidth lay within 0.32 to 2.40 % of the transistor channel's
+(13.2 to 17.0 MHz) and its mid-band transimpedance within 0.52 %.
 
 Calibration logic
 -----------------

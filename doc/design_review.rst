@@ -44,9 +44,11 @@ name. Figures are those of the run recorded in the README.
        comparator) cannot resolve half an LSB.
      - cal switches Ccal in ahead of post-amplifier stage 1, which narrows the
        path to about 1 MHz while the trim DAC, injected after it, settles at
-       full speed.
+       full speed. cal also switches capacitors onto stage 1's loads and
+       stage 2's outputs, which narrow the post-amplifier's own noise to
+       about 15 MHz and keep each pole of the trim path under 15 ns.
      - ``noise`` prints cal_noise_mv, judged by the project's row
-       vote_noise, which is pending (see R2). ``make record`` calibrates 200
+       vote_noise (see R2). ``make record`` calibrates 200
        model samples at each slow corner with that noise.
    * - 4
      - serious
@@ -88,7 +90,9 @@ name. Figures are those of the run recorded in the README.
      - A 20 ns trim settling rule leaves 0.22 LSB after an MSB step.
      - The trim DAC injects at stage 1's loads, after Ccal, and its MSB step
        settles to 0.5 mV within 60 ns at every corner (``idac6_step`` block
-       bench), ahead of the first vote 100 ns after the step.
+       bench), ahead of the first vote 100 ns after the step. The capacitors
+       that cal switches onto stage 1's loads and stage 2's outputs for the
+       votes hold the trim path's poles at 10.2 and 13.4 ns at ss_hot.
      - ``trim`` (residual_offset).
    * - 9
      - minor
@@ -129,19 +133,20 @@ name. Figures are those of the run recorded in the README.
      - With vote noise near 1.5 mV a trial 1.4 mV short of balance is dropped
        in 3.6 % of resets and leaves 4 mV or more. The first cut measured
        1.9 to 2.8 mV with cal high, so the case held.
-     - Three attempts are recorded under Vote noise in the design failures:
-       the calibration band narrowed from 2 MHz to 1 MHz, then the TIA core's
-       bias and reference made quiet. The figure is now 1.58 to 1.67 mV. What
-       is left is Rf, the input pair and the post-amplifier's own noise after
-       Ccal. The quarter-LSB centring step is built: the trim DAC has a
-       quarter unit that the logic raises when the last trial ends, so the
-       residual is centred on zero instead of lying between minus half an
-       LSB and zero.
-     - Project row vote_noise (at most 1.5 mV at every corner), pending with
-       its best figure. ``make record``: with the centring step no model
-       sample of 200 ends beyond 4 mV at ss_cold or ss_hot, against 2 and 8
-       from the search alone. ``logic`` checks that the quarter unit rises
-       one cycle before done.
+     - Five attempts are recorded under Vote noise in the design failures:
+       the calibration band narrowed from 2 MHz to 1 MHz, the TIA core's
+       bias and reference made quiet, Ccal doubled (given up, because the
+       comparator input then settled too late after the supply ramp), and
+       last the post-amplifier after Ccal narrowed to about 15 MHz while cal
+       is high.
+       The quarter-LSB centring step is built: the trim DAC has a quarter
+       unit that the logic raises when the last trial ends, so the residual
+       is centred on zero instead of lying between minus half an LSB and
+       zero.
+     - Project row vote_noise (at most 1.5 mV at every corner). ``make
+       record``: with the centring step no model sample of 200 ends beyond
+       4 mV at ss_cold or ss_hot, against 7 and 3 from the search alone. ``logic`` checks that the quarter unit rises one cycle before
+       done.
    * - R3
      - serious
      - At ss_cold and ss_hot the TIA's common-mode reference vref came up

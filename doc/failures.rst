@@ -138,7 +138,7 @@ Vote noise
 ----------
 
 The comparator-input noise while cal is high must stay at or below 1.5 mV,
-so that eight votes resolve half an LSB. Three attempts are recorded, each
+so that eight votes resolve half an LSB. Five attempts are recorded, each
 from the ``noise`` bench (cal_noise_mv) at the four corners.
 
 1. First cut, Ccal band near 2 MHz: 1.94 mV at tt, 2.82 mV at ss_cold. The
@@ -154,15 +154,38 @@ from the ``noise`` bench (cal_noise_mv) at the four corners.
    time constants of at most 150 ns: 1.51 to 1.59 mV over the four corners.
    The channel noise also fell, to 4.3 to 5.6 nA.
 
-With a perfectly matched dummy the figure still reads 1.59 mV at tt. What is
-left is Rf, the input pair's 1/f noise within the band, and the
-post-amplifier's own noise after Ccal, which no band limit ahead of stage 1
-removes. The row stays pending with its best figure.
+With a perfectly matched dummy the figure still reads 1.59 mV at tt. The
+start-up repair (vref partly unfiltered, Cvref cut to 1.8 pF) and the smaller
+stage-1 load capacitors that recentred the bandwidth after the Ccal bottom
+plates were added later raised the figure to 1.59 to 1.67 mV (``noise`` at the
+four corners).
 
-The start-up repair (vref partly unfiltered, Cvref cut to 1.8 pF) and the
-smaller stage-1 load capacitors that recentred the bandwidth after the Ccal
-bottom plates were added later raised the figure to 1.59 to 1.67 mV
-(``noise`` at the four corners). Neither counts as an attempt at this row.
+A breakdown of the .noise run with cal high at tt (each device's integrated
+contribution) put 38 % of the noise power in the two Rf, about 5 % in the rest
+of the TIA and Rs, and about 45 % in the post-amplifier stages and the trim
+DAC after Ccal, most of it between 3 and 50 MHz.
+
+4. Ccal doubled to 46 pF a side, with the stage-1 input pair cut from 300 to
+   240 um to keep the band centred: 1.28 to 1.40 mV, but ``startup`` then read
+   2.97 us at ss_cold and 2.77 us at ss_hot against 2.0 us, because the
+   comparator input follows Ccal's slower recovery from the TIA's wake-up.
+   Raising cal from reset, raising it after the wake-up, holding code 32
+   through the start wait and a pfet pass gate that joins the two bottom
+   plates instead of grounding them each left the settling at or above
+   2.55 us. The pass gate barely conducts at 1.62 V and ss_cold with its
+   channel near 1.0 V. This change was not kept.
+5. The post-amplifier narrowed after Ccal while cal is high. A 0.8 pF MIM
+   capacitor from each stage-2 output to ground through an nfet switch moves
+   the stage-2 pole from 35 to 15 MHz at tt (from 27.5 to 11.9 MHz at ss_hot,
+   13.4 ns, inside the 15 ns that the trim path may take). That alone gave
+   1.39 to 1.46 mV over the four corners (``noise``), but 1.52 mV at the
+   crossing of typical transistors with high passives (``make crossings``).
+   The same capacitor and switch on each stage-1 load add a mid pole of
+   10.2 ns at ss_hot, and the figure is now 1.33 to 1.39 mV at the four
+   corners and at most 1.45 mV at the crossings. The two poles leave 0.22 %
+   of a trim step 100 ns after it at ss_hot. ``startup`` is unchanged
+   (1.89 us at ss_cold), and because the bottom plates float while cal is
+   low, the channel bandwidth moved by under 1 %.
 
 TIA tail current after the bias change
 --------------------------------------
@@ -281,3 +304,15 @@ most 1.38 mV over its 40 samples, against 2.86 mV before. Over the three
 record runs made while its deck changed, each with its own noise draws, the
 search alone left 1 to 9 samples beyond 4 mV at each corner and the centred
 result none. The figures above are from the last of them.
+
+Model stall with switched stage poles
+-------------------------------------
+
+With the vote filters in the model written as a cal-dependent time constant
+on the mid and cmp nodes (tau times ddt), the first residual record at
+ss_cold ran for over 25 minutes: samples crawled through the supply ramp in
+steps near 0.1 ps, and one wrote 7 million points. The same deck with the
+earlier model ran in 0.3 s. Each stage now has a wide and a narrow node with
+constant time constants, both driven by the same input, and cal blends their
+outputs algebraically. The stalled sample then ran in 0.4 s, and the record
+took 7 minutes.

@@ -91,8 +91,13 @@ def fit_one_pole(freq, response, top=60e6):
     return {"gain": gain, "pole": pole, "error": _rms_pct(result)}
 
 
-def fit_stage1(freq, low, cal, top=60e6):
-    """Stage 1 and its Rs pole, which is the one of the two that cal moves."""
+def fit_stage1(freq, low, cal, rs_low, rs_cal, top=60e6):
+    """Stage 1 with its Rs pole, cal low and high.
+
+    Each response from the input to mid is fitted with two poles, and the Rs pole
+    is the one nearer the single-pole fit of the response from the input to fin.
+    That fit does not serve as the pole itself, because stage 1 loads fin.
+    """
     _check_sign(low, "stage 1 with cal low")
     _check_sign(cal, "stage 1 with cal high")
     freq_low, low = _band(freq, low, top)
@@ -105,21 +110,22 @@ def fit_stage1(freq, low, cal, top=60e6):
 
     (gain, first, second), result = _solve(residual_low, [gain, corner, 4 * corner], "stage 1")
 
-    # fit the cal pole against each assignment of the two poles, keep the better
-    best = None
-    for f_in, f_mid in ((first, second), (second, first)):
-        def residual_cal(x, f_mid=f_mid):
-            return _log_error(stage1(freq_cal, gain, np.exp(x[0]), f_mid), cal)
+    def residual_cal(x):
+        return _log_error(stage1(freq_cal, gain, *np.exp(x)), cal)
 
-        (f_cal,), cal_result = _solve(residual_cal, [_corner(freq_cal, cal, gain)], "cal pole")
-        cost = float(np.sum(cal_result.fun ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, f_in, f_mid, f_cal)
-    _, f_in, f_mid, f_cal = best
+    corner_cal = _corner(freq_cal, cal, gain)
+    (third, fourth), cal_result = _solve(residual_cal, [corner_cal, 10 * corner_cal], "stage 1, cal")
+
+    def nearer(poles, pole):
+        ordered = sorted(poles, key=lambda value: abs(math.log(value / pole)))
+        return ordered[0], ordered[1]
+
+    f_in, f_mid = nearer((first, second), fit_one_pole(freq, rs_low, top)["pole"])
+    f_cal, f_mid_cal = nearer((third, fourth), fit_one_pole(freq, rs_cal, top)["pole"])
     if not f_cal < f_in:
         raise FitError("stage 1: the cal pole does not lie below the Rs pole")
-    return {"gain": gain, "f_in": f_in, "f_cal": f_cal, "f_mid": f_mid,
-            "error": _rms_pct(result)}
+    return {"gain": gain, "f_in": f_in, "f_cal": f_cal, "f_mid": f_mid, "f_mid_cal": f_mid_cal,
+            "error": _rms_pct(result), "error_cal": _rms_pct(cal_result)}
 
 
 def _rms_pct(result):

@@ -11,7 +11,7 @@ module pukari_channel(vdd, vss, in, cal, trim0, trim1, trim2, trim3, trim4, trim
     inout thr0, thr1, thr2, thr3, thr4, thr5, stop, cmp, noise;
     electrical vdd, vss, in, cal, trim0, trim1, trim2, trim3, trim4, trim5, half, quarter;
     electrical thr0, thr1, thr2, thr3, thr4, thr5, stop, cmp, noise;
-    electrical lift, tia, tia_rate, post_in, mid, decision;
+    electrical lift, tia, tia_rate, post_in, mid_wide, mid_narrow, out_wide, out_narrow, decision;
 
     // defaults from the model bench at tt
 
@@ -19,16 +19,18 @@ module pukari_channel(vdd, vss, in, cal, trim0, trim1, trim2, trim3, trim4, trim
     parameter real zt_tia = 9.896e+04 from (0:inf);
     parameter real f_tia = 3.414e+07 from (0:inf);
     parameter real q_tia = 0.6688 from (0:inf);
-    parameter real f_tia_zero = 1.047e+07 from (0:inf);
-    parameter real f_tia_pole = 1.145e+07 from (0:inf);
+    parameter real f_tia_zero = 1.044e+07 from (0:inf);
+    parameter real f_tia_pole = 1.142e+07 from (0:inf);
 
-    // post-amplifier: Rs pole with cal low and high, two stages
-    parameter real f_in = 1.872e+07 from (0:inf);
-    parameter real f_cal = 1e+06 from (0:inf);
+    // post-amplifier: Rs pole and two stages, each pole with cal low and high
+    parameter real f_in = 1.867e+07 from (0:inf);
+    parameter real f_cal = 9.316e+05 from (0:inf);
     parameter real gain1 = 3.825 from (0:inf);
-    parameter real f_mid = 8.411e+07 from (0:inf);
+    parameter real f_mid = 8.265e+07 from (0:inf);
+    parameter real f_mid_cal = 3.264e+07 from (0:inf);
     parameter real gain2 = 3.728 from (0:inf);
-    parameter real f_out = 3.566e+07 from (0:inf);
+    parameter real f_out = 3.504e+07 from (0:inf);
+    parameter real f_out_cal = 1.535e+07 from (0:inf);
 
     // trim DAC weights, referred to the comparator input
     parameter real trim_w0 = 0.005253;
@@ -60,7 +62,7 @@ module pukari_channel(vdd, vss, in, cal, trim0, trim1, trim2, trim3, trim4, trim
     parameter real r_in = 1 from (0:inf);
     parameter real logic_soft = 0.02 from (0:inf);
 
-    real supply, logic_mid, soft, cal_on, tau_in;
+    real supply, logic_mid, soft, cal_on, tau_in, mid, out;
     real current, code_trim, code_thr, centre, limit_arg;
 
     // logic level of a digital input, smooth so that the solver can follow it
@@ -107,19 +109,26 @@ module pukari_channel(vdd, vss, in, cal, trim0, trim1, trim2, trim3, trim4, trim
                   + trim_quarter * level(V(quarter, vss), logic_mid, soft);
         centre = 0.5 * (trim_w0 + trim_w1 + trim_w2 + trim_w3 + trim_w4 + trim_half + trim_w5);
 
-        // stage 1, with the trim current in its loads
-        I(mid, vss) <+ ddt(V(mid, vss)) / (`M_TWO_PI * f_mid) + V(mid, vss)
-                       - gain1 * V(post_in, vss) - (code_trim - centre) / gain2;
+        // stage 1, with the trim current in its loads; cal selects its narrow pole
+        I(mid_wide, vss) <+ ddt(V(mid_wide, vss)) / (`M_TWO_PI * f_mid) + V(mid_wide, vss)
+                            - gain1 * V(post_in, vss) - (code_trim - centre) / gain2;
+        I(mid_narrow, vss) <+ ddt(V(mid_narrow, vss)) / (`M_TWO_PI * f_mid_cal) + V(mid_narrow, vss)
+                              - gain1 * V(post_in, vss) - (code_trim - centre) / gain2;
+        mid = (1 - cal_on) * V(mid_wide, vss) + cal_on * V(mid_narrow, vss);
 
-        // stage 2, with the threshold current in the cmp_p load
+        // stage 2, with the threshold current in the cmp_p load; cal selects its narrow pole
         code_thr = thr_w0 * level(V(thr0, vss), logic_mid, soft)
                  + thr_w1 * level(V(thr1, vss), logic_mid, soft)
                  + thr_w2 * level(V(thr2, vss), logic_mid, soft)
                  + thr_w3 * level(V(thr3, vss), logic_mid, soft)
                  + thr_w4 * level(V(thr4, vss), logic_mid, soft)
                  + thr_w5 * level(V(thr5, vss), logic_mid, soft);
-        I(cmp, vss) <+ ddt(V(cmp, vss)) / (`M_TWO_PI * f_out) + V(cmp, vss)
-                       - gain2 * V(mid, vss) + code_thr;
+        I(out_wide, vss) <+ ddt(V(out_wide, vss)) / (`M_TWO_PI * f_out) + V(out_wide, vss)
+                            - gain2 * mid + code_thr;
+        I(out_narrow, vss) <+ ddt(V(out_narrow, vss)) / (`M_TWO_PI * f_out_cal) + V(out_narrow, vss)
+                              - gain2 * mid + code_thr;
+        out = (1 - cal_on) * V(out_wide, vss) + cal_on * V(out_narrow, vss);
+        I(cmp, vss) <+ V(cmp, vss) - out;
 
         // comparator: limited gain, then its output pole
         limit_arg = cmp_gain * (V(cmp, vss) + V(noise, vss) - cmp_offset) / logic_mid;

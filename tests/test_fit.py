@@ -39,14 +39,24 @@ def test_one_pole_fit_recovers_known_response():
 
 @pytest.mark.parametrize("f_in, f_mid", [(18e6, 84e6), (84e6, 18e6)])
 def test_stage1_fit_tells_the_poles_apart_in_either_order(f_in, f_mid):
-    print(f"fitting stage 1 with the Rs pole at {f_in / 1e6:.0f} MHz")
+    print(f"fitting stage 1 with the Rs pole at {f_in / 1e6:.0f} MHz and its own at {f_mid / 1e6:.0f} MHz")
     low = fit.stage1(FREQ, 3.8, f_in, f_mid)
-    cal = fit.stage1(FREQ, 3.8, 1e6, f_mid)
-    found = fit.fit_stage1(FREQ, low, cal)
+    cal = fit.stage1(FREQ, 3.8, 1e6, 0.4 * f_mid)
+    # the fin responses carry a pole shifted by stage 1's loading, as on transistors
+    found = fit.fit_stage1(FREQ, low, cal, fit.one_pole(FREQ, 1.0, 1.3 * f_in),
+                           fit.one_pole(FREQ, 1.0, 1.1e6))
     assert close(found["gain"], 3.8)
     assert close(found["f_in"], f_in)
     assert close(found["f_mid"], f_mid)
     assert close(found["f_cal"], 1e6)
+    assert close(found["f_mid_cal"], 0.4 * f_mid)
+
+
+def test_stage1_fit_with_the_responses_swapped_fails():
+    print("fitting stage 1 with its cal-low and cal-high responses swapped")
+    with pytest.raises(fit.FitError):
+        fit.fit_stage1(FREQ, fit.stage1(FREQ, 3.8, 1e6, 20e6), fit.stage1(FREQ, 3.8, 18e6, 84e6),
+                       fit.one_pole(FREQ, 1.0, 1.1e6), fit.one_pole(FREQ, 1.0, 24e6))
 
 
 def test_inverted_response_fails():

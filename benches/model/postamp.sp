@@ -41,27 +41,39 @@ set wr_singlescale
 set wr_vecnames
 let vsup = @vdd[dc]
 
-* cal low
+* cal low: fin and stage 1 (mid) over the input, stage 2 over mid
 ac dec 20 10k 200meg
+let input = v(inp) - v(inn)
+let fin = v(xpost.fin_p) - v(xpost.fin_n)
 let mid = v(mid_p) - v(mid_n)
 let out = v(cmp_p) - v(cmp_n)
-let input = v(inp) - v(inn)
+let rs = fin/input
 let stage1 = mid/input
 let stage2 = out/mid
+let rs_re = real(rs)
+let rs_im = imag(rs)
 let s1_re = real(stage1)
 let s1_im = imag(stage1)
 let s2_re = real(stage2)
 let s2_im = imag(stage2)
-wrdata $DIR/postamp_low.dat s1_re s1_im s2_re s2_im
+wrdata $DIR/postamp_low.dat rs_re rs_im s1_re s1_im s2_re s2_im
 
-* cal high
+* cal high: the same three, narrowed
 alter vcal dc = $&vsup
 ac dec 20 10k 200meg
-let mid = v(mid_p) - v(mid_n)
 let input = v(inp) - v(inn)
+let fin = v(xpost.fin_p) - v(xpost.fin_n)
+let mid = v(mid_p) - v(mid_n)
+let out = v(cmp_p) - v(cmp_n)
+let rs = fin/input
 let stage1 = mid/input
+let stage2 = out/mid
+let rs_re = real(rs)
+let rs_im = imag(rs)
 let s1_re = real(stage1)
 let s1_im = imag(stage1)
-wrdata $DIR/postamp_cal.dat s1_re s1_im
+let s2_re = real(stage2)
+let s2_im = imag(stage2)
+wrdata $DIR/postamp_cal.dat rs_re rs_im s1_re s1_im s2_re s2_im
 .endc
 .end

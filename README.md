@@ -34,8 +34,10 @@ The datasheet is `doc/datasheet.rst`.
 A positive echo current raises cmp_p above cmp_n. The threshold DAC sinks its
 current from the cmp_p load, so stop fires when the echo exceeds the
 threshold. The trim DAC steers its current between the two stage-1 loads.
-While cal is high, Ccal narrows the path ahead of stage 1 to about 1 MHz, so
-that the comparator votes of the search see less noise. When the search ends,
+While cal is high, Ccal narrows the path ahead of stage 1 to about 1 MHz and
+switched capacitors on stage 1's loads and stage 2's outputs narrow the
+post-amplifier's own noise to about 15 MHz, so that the comparator votes of
+the search see less noise. When the search ends,
 the trim DAC's quarter unit centres the residual offset on zero.
 
 ## Layout
@@ -56,7 +58,7 @@ core measures 14,237 um2. `doc/tia_core_layout.png` is made by
 | bias | cells/bias.spice | mirror tree from the 10 uA reference, one output a block |
 | tia_core | cells/tia_core.spice, layout/tia_core.tcl | cascoded NMOS input pair, second stage, input common-mode loop; drawn |
 | tia | cells/tia.spice | tia_core with Rf = 100 kOhm and Cf on each side, 3.5 pF dummy input |
-| postamp | cells/postamp.spice | Rs with switched Ccal, two source-degenerated stages with gain from resistor ratios |
+| postamp | cells/postamp.spice | Rs with switched Ccal, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages |
 | idac6 | cells/idac6.spice | 6-bit binary current-steering DAC with a half unit and a quarter unit, used for trim and threshold |
 | comparator | cells/comparator.spice | three resistively loaded stages, differential-to-CMOS stage, inverter |
 | pukari | cells/pukari.spice | the channel |
@@ -68,8 +70,8 @@ core measures 14,237 um2. `doc/tia_core_layout.png` is made by
 These figures come from the run of `make signoff` (`signoff run` on
 `signoff/pukari.toml` and `signoff/tia_core.toml`) made on 2026-12-22 on the
 cells, layout, model, logic and benches of this release. The channel's
-verdict was `SIGNOFF OPEN`, with vote_noise the only failing item, listed in
-`signoff/pending`, and the core's was `SIGNOFF PASS`. Every channel row
+verdict was `SIGNOFF PASS`, with every row met and nothing pending, and the
+core's was `SIGNOFF PASS`. Every channel row
 simulates the extracted TIA core (capacitance only) with the other blocks as
 schematics, and tia_core_phase_margin judges the extracted core alone.
 model_bandwidth compares the fitted model with the transistor channel at the
@@ -80,7 +82,7 @@ the lock names fewer corners, and the mismatch rows cover 40 fixed-seed
 samples at ss_cold and ss_hot. The rows from detect_threshold down are the
 project's own, from the reviews of the plan and of the first cut. The goal
 offset_cover_mv, the reach less 1.5 times the largest pre-trim offset, read
-97.6 mV.
+104.3 mV.
 
 | Row | Limit | Unit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,33 +90,33 @@ offset_cover_mv, the reach less 1.5 times the largest pre-trim offset, read
 | detect | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met |
 | detect_weak | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met (stretch) |
 | transimpedance | at least 1000 | kOhm | 1193 | ff_cold | 1193 to 1683 | extracted core | met |
-| bandwidth | at least 12, at most 22 | MHz | 13.3 | ss_hot | 13.3 to 17.1 | extracted core | met |
-| noise | at most 10 | nA | 5.69 | ff_cold | 4.29 to 5.69 | extracted core | met |
-| noise_stretch | at most 6 | nA | 4.94 | tt | 4.94 | extracted core | met (stretch) |
+| bandwidth | at least 12, at most 22 | MHz | 13.2 | ss_hot | 13.2 to 17.0 | extracted core | met |
+| noise | at most 10 | nA | 5.66 | ff_cold | 4.27 to 5.66 | extracted core | met |
+| noise_stretch | at most 6 | nA | 4.90 | tt | 4.90 | extracted core | met (stretch) |
 | tia_phase_margin | at least 45 | deg | 68.6 | ss_cold | 68.6 to 71.8 | extracted core | met |
 | cmfb_phase_margin | at least 45 | deg | 82.7 | tt | 82.7 to 83.3 | extracted core | met |
 | overload_pulses | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met |
-| overload_recovery | at most 5 | mV | 2.18e-03 | ss_cold | 3.13e-05 to 2.18e-03 | extracted core | met |
+| overload_recovery | at most 5 | mV | 2.19e-03 | ss_cold | 3.27e-05 to 2.19e-03 | extracted core | met |
 | residual_offset | at most 4 | mV | 0.284 | ss_hot | 0.137 to 0.284 | extracted core | met |
 | calibration_time | at most 10 | us | 9.63 | tt | 9.63 | extracted core | met |
-| residual_offset_mismatch | at most 4 | mV | 1.38 | ss_hot sample 23 | 0.117 to 1.38 | extracted core | met |
-| offset_range | at least 150 | mV | 170 | ss_hot sample 5 | 170 to 187 | extracted core | met |
-| offset_pretrim | at most 100 | mV | 48.1 | ss_cold sample 2 | 1.49 to 48.1 | extracted core | met (stretch) |
+| residual_offset_mismatch | at most 4 | mV | 1.45 | ss_cold sample 4 | 0.032 to 1.45 | extracted core | met |
+| offset_range | at least 150 | mV | 170 | ss_hot sample 5 | 170 to 188 | extracted core | met |
+| offset_pretrim | at most 100 | mV | 44.1 | ss_cold sample 2 | 0.15 to 44.1 | extracted core | met (stretch) |
 | power | at most 10 | mW | 6.52 | tt | 6.52 | extracted core | met |
-| model_bandwidth | at most 10 | % | 2.36 | ss_hot | 0.276 to 2.36 | model against the extracted core | met |
+| model_bandwidth | at most 10 | % | 2.40 | ss_hot | 0.322 to 2.40 | model against the extracted core | met |
 | logic_bench | at most 0 | failures | 0 | no analog corner | 0 | RTL in Verilator around the model | met |
 | logic_reset | at most 0 | bits | 0 | no analog corner | 0 | RTL in Icarus | met |
 | flow_setup_slack | at least 0 | ns | 77.9 | flow's slow and fast corners | 77.9 | routed logic | met |
 | flow_hold_slack | at least 0 | ns | 0.12 | flow's slow and fast corners | 0.12 | routed logic | met |
 | flow_violations | at most 0 | violations | 0 | routed block | 0 | routed logic | met |
-| detect_threshold | at least 5 | sigma | 5 | ff_cold | 5 to 5.24 | extracted core | met |
-| overload_threshold | at least 5 | sigma | 5 | ff_cold | 5 to 5.24 | extracted core | met |
-| vote_noise | at most 1.5 | mV | 1.67 | ss_hot | 1.58 to 1.67 | extracted core | missed, pending |
-| residual_offset_samples | at most 4 | mV | 1.63 | ss_cold sample 30 | 0.12 to 1.63 | extracted core | met |
+| detect_threshold | at least 5 | sigma | 5.02 | tt | 5.02 to 5.18 | extracted core | met |
+| overload_threshold | at least 5 | sigma | 5.02 | tt | 5.02 to 5.18 | extracted core | met |
+| vote_noise | at most 1.5 | mV | 1.39 | ss_hot | 1.34 to 1.39 | extracted core | met |
+| residual_offset_samples | at most 4 | mV | 1.94 | ss_cold sample 21 | 0.032 to 1.94 | extracted core | met |
 | calibration_time_samples | at most 10 | us | 9.63 | ss_cold sample 1 | 9.63 | extracted core | met |
 | detect_samples | at least 1, at most 1 | pulses | 1 | ss_cold sample 1 | 1 | extracted core | met |
-| startup_tia_cm | at most 2 | us | 1.12 | ss_cold | 0.799 to 1.12 | extracted core | met |
-| startup_comparator | at most 2 | us | 1.88 | ss_cold | 0.922 to 1.88 | extracted core | met |
+| startup_tia_cm | at most 2 | us | 1.12 | ss_cold | 0.798 to 1.12 | extracted core | met |
+| startup_comparator | at most 2 | us | 1.89 | ss_cold | 0.932 to 1.89 | extracted core | met |
 | tia_core_phase_margin | at least 45 | deg | 68.6 | ss_cold | 68.6 to 71.8 | extracted core alone (signoff/tia_core.toml) | met |
 
 The drawn core passed DRC with no error in the kit's KLayout deck and in
@@ -132,8 +134,9 @@ four planted faults were caught in the same run:
 
 The 200-sample residual record (`make record`, `results/residual_offset.txt`)
 calibrated 200 model samples at each slow corner with vote noise sized from
-the noise bench. No sample ended beyond 4 mV at either corner, and the search
-alone, before the quarter step, left 2 at ss_cold and 8 at ss_hot beyond it.
+the noise bench. No sample ended beyond 4 mV at either corner (worst
+-3.11 mV), and the search alone, before the quarter step, left 7 at ss_cold
+and 3 at ss_hot beyond it.
 
 ## Sign-off
 
@@ -249,16 +252,17 @@ The crossings are slow and cold (ss, 1.62 V, -40 C), fast and hot at low
 supply (ff, 1.62 V, 85 C), typical transistors with resistors and capacitors
 both high and both low, and slow transistors at 85 C with low passives. The
 last run of `make crossings`, with the extracted TIA core, met the
-transimpedance, bandwidth and noise rows at every one of them. The smallest
+transimpedance, bandwidth and noise rows at every one of them, and the vote
+noise stayed at or below 1.45 mV, highest at typical transistors with high
+passives. The smallest
 transimpedance, 1034 kOhm, came at the slow, hot, low-passive crossing
 (`results/crossings.txt`).
 
 ## Pending
 
-Every row that is not met stands in `signoff/pending`, which CI prints. The
-project row vote_noise, at most 1.5 mV of comparator-input noise with cal
-high, reads 1.58 to 1.67 mV and is missed after three recorded attempts. The
-residual record above shows its effect on the trim.
+Every row that is not met, and every part of the specification not yet
+built, stands in `signoff/pending`, which CI prints. In this release the list
+is empty.
 
 The design review of the plan and of the first cut, with the run that covers
 each finding, is in `doc/design_review.rst`, and the failures met while
