@@ -88,12 +88,18 @@ name. Figures are those of the run recorded in the README.
    * - 8
      - minor
      - A 20 ns trim settling rule leaves 0.22 LSB after an MSB step.
-     - The trim DAC injects at stage 1's loads, after Ccal, and its MSB step
-       settles to 0.5 mV within 60 ns at every corner (``idac6_step`` block
-       bench), ahead of the first vote 100 ns after the step. The capacitors
-       that cal switches onto stage 1's loads and stage 2's outputs for the
-       votes hold the trim path's poles at 10.2 and 13.4 ns at ss_hot.
-     - ``trim`` (residual_offset).
+     - The trim DAC injects at stage 1's loads, after Ccal. With cal low its
+       MSB step settles to 0.5 mV within 52 ns at tt. The search runs with cal
+       high, however, and there the ``idac6_step`` block bench shows a slower
+       tail, present before the vote filters too: 100 ns after a step from
+       code 32 to 0 the comparator input is within 0.84 to 1.30 mV of its
+       final value over the corners (about 0.2 LSB, against the 0.1 LSB
+       aimed at), and within 0.5 mV after 116 to 181 ns. Only the first votes
+       of the MSB trial see it. The capacitors that cal switches onto stage
+       1's loads and stage 2's outputs hold the trim path's poles at 10.2 and
+       13.4 ns at ss_hot.
+     - ``trim`` (residual_offset) and ``trim_mismatch``
+       (residual_offset_samples, whose transient trials include the tail).
    * - 9
      - minor
      - A 45 degree TIA phase margin rings after saturation enough to fire a

@@ -182,8 +182,10 @@ DAC after Ccal, most of it between 3 and 50 MHz.
    crossing of typical transistors with high passives (``make crossings``).
    The same capacitor and switch on each stage-1 load add a mid pole of
    10.2 ns at ss_hot, and the figure is now 1.33 to 1.39 mV at the four
-   corners and at most 1.45 mV at the crossings. The two poles leave 0.22 %
-   of a trim step 100 ns after it at ss_hot. ``startup`` is unchanged
+   corners and at most 1.45 mV at the crossings. At the first vote, 100 ns
+   after a step from code 32 to 0, the comparator input is within 0.84 to
+   1.30 mV of its final value over the corners, against 0.86 to 0.88 mV
+   without the filters (``idac6_step`` block bench with cal high). ``startup`` is unchanged
    (1.89 us at ss_cold), and because the bottom plates float while cal is
    low, the channel bandwidth moved by under 1 %.
 
