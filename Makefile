@@ -7,9 +7,9 @@ BENCH ?= detect
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl model sim block signoff pending test unit clean crossings record plots flow
+.PHONY: all rtl model sim block signoff pending test unit clean crossings record plots flow dies
 
-all: rtl model
+all: rtl model extract
 	signoff sim $(CONFIG) detect --corner tt
 
 # calibration logic for d_cosim, through Verilator
@@ -27,7 +27,7 @@ $(BUILD)/model/pukari_channel.osdi: model/pukari_channel.va
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
 
-sim: rtl model
+sim: rtl model extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench of benches/blocks, through a generated configuration
@@ -47,7 +47,7 @@ $(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
 	   done; } > $@
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings: rtl layout
+crossings: rtl extract
 	python3 benches/crossings.py
 
 # routed flow of the calibration logic, in build/flow
@@ -55,31 +55,51 @@ flow:
 	python3 flow/run.py
 
 # residual offset of 200 model samples at the slow corners, outside CI
-record: rtl model
+record: rtl model extract
 	python3 benches/record.py
 	python3 doc/plots.py residual
+
+# residual of each fixed-seed die at the slow corners, outside CI (LABEL=before or after)
+LABEL ?= after
+dies: rtl model extract
+	python3 benches/dies.py $(LABEL)
 
 # datasheet curves and tables from the last make signoff and make record
 plots:
 	python3 doc/plots.py
 
-# TIA core layout from its Magic script, and its picture for doc/ by KLayout
+# Block layouts from their Magic scripts, with their LEF, and pictures for doc/ by KLayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-.PHONY: layout layout-picture
+DRAWN := tia_core postamp idac6 comparator bias
+.PHONY: layout layout-picture extract
 
 layout:
-	@echo "drawing $(BUILD)/layout/tia_core.gds from layout/tia_core.tcl"
-	@rm -f $(BUILD)/layout/tia_core.gds && mkdir -p $(BUILD)/layout
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null > $(BUILD)/layout/tia_core.log 2>&1 \
-	    || { cat $(BUILD)/layout/tia_core.log; exit 1; }
-	@! grep -q '^Error' $(BUILD)/layout/tia_core.log || { cat $(BUILD)/layout/tia_core.log; exit 1; }
-	@test -s $(BUILD)/layout/tia_core.gds || { cat $(BUILD)/layout/tia_core.log; echo "error: no $(BUILD)/layout/tia_core.gds"; exit 1; }
+	@mkdir -p $(BUILD)/layout
+	@for cell in $(DRAWN); do \
+	    echo "drawing $(BUILD)/layout/$$cell.gds from layout/$$cell.tcl"; \
+	    rm -f $(BUILD)/layout/$$cell.gds; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > $(BUILD)/layout/$$cell.log 2>&1 \
+	        || { cat $(BUILD)/layout/$$cell.log; exit 1; }; \
+	    ! grep -q '^Error' $(BUILD)/layout/$$cell.log || { cat $(BUILD)/layout/$$cell.log; exit 1; }; \
+	    test -s $(BUILD)/layout/$$cell.gds || { cat $(BUILD)/layout/$$cell.log; echo "error: no $(BUILD)/layout/$$cell.gds"; exit 1; }; \
+	done
+
+# flat extractions with parallel devices merged, which the channel's rows simulate
+extract: layout
+	@for cell in $(DRAWN); do \
+	    echo "extracting build/extracted/merged/$$cell.spice"; \
+	    CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/layout/$$cell.extract.log 2>&1 \
+	        || { cat $(BUILD)/layout/$$cell.extract.log; exit 1; }; \
+	    python3 layout/netlist.py $(BUILD)/extracted/merged/$$cell.raw.spice cells/$$cell.spice $$cell || exit 1; \
+	done
 
 layout-picture: layout
-	$(PYTHON_EXE) layout/plot_tia_core.py $(BUILD)/layout/tia_core.gds doc/tia_core_layout.png
+	@for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/picture.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
-signoff: rtl model layout
+signoff: rtl model extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -221,6 +221,10 @@ class Case:
     def expected(self):
         return ideal_search(self.parameters(), self.current)
 
+    def thr_at(self, moment):
+        """thr_set as the logic samples it at a clock edge: zero until the step, if any."""
+        return self.thr_set if not self.thr_step or moment > self.thr_step else 0
+
 
 def cases():
     halfway = halfway_offset(MODEL_PARAMETERS, 77)
@@ -236,6 +240,8 @@ def cases():
              thr_set=0b001100, reset_pulse=(5.0e-6, 5.3e-6)),
         Case("threshold_load", "offset -50 mV, thr_set steps to 110010 at 3 us", offset=-50e-3,
              thr_set=0b110010, thr_step=3e-6),
+        Case("threshold_live", "offset +45 mV, thr_set steps to 011011 at 10.8 us, after done",
+             offset=45e-3, thr_set=0b011011, thr_step=10.8e-6),
         Case("majority_votes", "offset +45 mV, noise at the votes", offset=45e-3, thr_set=0b011110,
              vote_noise=True),
         Case("start_wait_40", "offset -90 mV, WAIT_CYCLES = 40", offset=-90e-3, thr_set=0b100110,
@@ -488,10 +494,11 @@ def judge(case, waves):
         high = [k for k in cycles if waves.level(LIMIT, sample(k)) != 0]
         checks.append(("at_limit", not high, f"at_limit not low in {len(high)} cycles"))
 
-    # check the threshold code
+    # check the threshold code, which follows thr_set at every edge from the load on
     loaded = [k for k in cycles if k < edge - 1 and waves.bus(THR, sample(k)) != 0]
     checks.append(("thr_zero", not loaded, f"thr not zero in {len(loaded)} cycles before the load"))
-    wrong = [k for k in cycles if k >= edge - 1 and waves.bus(THR, sample(k)) != case.thr_set]
+    wrong = [k for k in cycles
+             if k >= edge - 1 and waves.bus(THR, sample(k)) != case.thr_at(edge_time(release, k))]
     checks.append(("thr_loaded", not wrong and waves.bus(THR, end) == case.thr_set,
                    f"thr {bits(waves.bus(THR, end), 6)}, expected {bits(case.thr_set, 6)}, "
                    f"wrong in {len(wrong)} cycles"))

@@ -2,19 +2,23 @@
 
 .subckt idac6 vdd vss b0 b1 b2 b3 b4 b5 half quarter outp outn ibias
 
-* reference
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=172 l=8 nf=86 ad=24.94 as=25.52 pd=196.94 ps=201.52 ; 86 unit fingers, unit 116 nA at 10 uA, so the trim reaches 150 mV with mismatch at ss_hot
-
-* unit sinks
-XMsink0 tail0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 unit of 2 um by 8 um, 16 um2 for matching
-XMsink1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 2 units
-XMsink2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 units
-XMsink3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; 8 units
-XMsink4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 16 units
-XMsink5 tail5 ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 ; 32 units
-XMsinkh tailh ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, double length
-XMsinkqa tailq ibias stackq vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit, two half-unit sinks stacked, since the model bins end short of 32 um
-XMsinkqb stackq ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower half of the stack
+* unit array
+* Every sink is built from units of 2 um by 8 um, 16 um2 for matching, in one
+* common-centroid array. The half and quarter units are two and four units in series.
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=172 l=8 nf=86 ad=49.88 as=49.88 pd=393.88 ps=393.88 ; 86 units, unit 116 nA at 10 uA, so the trim reaches 150 mV with mismatch at ss_hot
+XMsink0 tail0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 unit
+XMsink1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 2 units
+XMsink2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 4 units
+XMsink3 tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; 8 units
+XMsink4 tail4 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 ; 16 units
+XMsink5 tail5 ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=32 ad=18.56 as=18.56 pd=146.56 ps=146.56 ; 32 units
+XMsinkh_0 tailh ibias midh vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, upper of two in series
+XMsinkh_1 midh ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lower of the half unit
+XMsinkq_0 tailq ibias stackq1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit, top of four in series
+XMsinkq_1 stackq1 ibias stackq2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second of the quarter unit
+XMsinkq_2 stackq2 ibias stackq3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; third of the quarter unit
+XMsinkq_3 stackq3 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bottom of the quarter unit
+XMfill vss ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; five spare units in the array, off
 
 * steering switches
 XMswp0 outp b0_p tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, the sink sets the current
@@ -67,10 +71,5 @@ XMinvn_quarter quarter_n quarter vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 XMinvp_quarter quarter_n quarter vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
 XMbufn_quarter quarter_p quarter_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as Minvn_b0
 XMbufp_quarter quarter_p quarter_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as Minvp_b0
-
-* estimated wire loads
-Cwoutp outp vss 20f ; output bus along the array
-Cwoutn outn vss 20f
-Cwbias ibias vss 30f ; gate line under the sinks
 
 .ends idac6

@@ -12,40 +12,85 @@ XMpref pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 p
 XMpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; reference for Mpsrc, 20 uA
 
 * input filter
-XRsp inp fin_p vss sky130_fd_pr__res_high_po w=2 l=38 ; 6.6 kOhm, 1 MHz with Ccal while cal is high
-XRsn inn fin_n vss sky130_fd_pr__res_high_po w=2 l=38 ; matched to Rsp
-XCcalp fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=108 l=108 ; 23 pF, 1 MHz with Rs while cal is high
-XCcaln fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=108 l=108 ; matched to Ccalp
-XMcalp bot_p cal vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; about 100 Ohm on, small against Rs
-XMcaln bot_n cal vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; matched to Mcalp
+* Ccal is 20 MIM units a side of 27 um by 27 um, in one common-centroid array.
+XRsp inp fin_p vss sky130_fd_pr__res_high_po w=1.41 l=20.92 ; 5.0 kOhm, 1 MHz with Ccal while cal is high
+XRsn inn fin_n vss sky130_fd_pr__res_high_po w=1.41 l=20.92 ; matched to Rsp
+XCcalp_0 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 1.48 pF, 20 units make 29.6 pF
+XCcalp_1 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_2 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_3 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_4 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_5 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_6 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_7 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_8 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_9 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_10 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_11 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_12 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_13 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_14 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_15 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_16 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_17 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_18 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcalp_19 fin_p bot_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcalp_0
+XCcaln_0 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; matched to the p side
+XCcaln_1 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_2 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_3 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_4 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_5 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_6 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_7 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_8 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_9 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_10 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_11 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_12 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_13 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_14 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_15 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_16 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_17 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_18 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XCcaln_19 fin_n bot_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; as XCcaln_0
+XMcalp_0 bot_p cal vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; two cells of 5 um, about 100 Ohm on, small against Rs
+XMcalp_1 bot_p cal vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; second half of Mcalp
+XMcaln_0 bot_n cal vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched to Mcalp
+XMcaln_1 bot_n cal vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; second half of Mcaln
 
-* stage 1
+* stage 1, laid ABBA between dummies
 * Rt1 carries two thirds of the stage-1 current. With only 0.2 to 0.27 V at the sources, a
 * resistor makes about a fifth of the noise power of a weakly inverted sink of the same current.
-XM1a mid_n fin_p src1p vss sky130_fd_pr__nfet_01v8 w=300 l=0.75 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48 ; weak inversion for low vgs, 0.5 mV offset sigma
-XM1b mid_p fin_n src1n vss sky130_fd_pr__nfet_01v8 w=300 l=0.75 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48 ; matched to M1a
-XRt1a src1p vss vss sky130_fd_pr__res_high_po w=2 l=24.6 ; 4.2 kOhm, 60 uA at 0.25 V
-XRt1b src1n vss vss sky130_fd_pr__res_high_po w=2 l=24.6 ; matched to Rt1a
-XRdeg1 src1p src1n vss sky130_fd_pr__res_high_po w=2 l=12.5 ; 2.2 kOhm, gain 3.74 against RL1
-XRL1a vdd mid_n vss sky130_fd_pr__res_high_po w=2 l=36 ; 6.2 kOhm, 0.56 V drop, sets the trim LSB
-XRL1b vdd mid_p vss sky130_fd_pr__res_high_po w=2 l=36 ; matched to RL1a
-XCmidp vss mid_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 85 fF of gate, which with the Rs pole and the Ccal bottom plates centres the band
-XCmidn vss mid_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Cmidp
+XM1a_0 mid_n fin_p src1p vss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 ; weak inversion for low vgs, 0.5 mV offset sigma over both cells
+XM1b_0 mid_p fin_n src1n vss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 ; matched to M1a
+XM1b_1 mid_p fin_n src1n vss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 ; second half of M1b
+XM1a_1 mid_n fin_p src1p vss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 ; second half of M1a
+XRt1a src1p vss vss sky130_fd_pr__res_high_po w=1.41 l=17.0 ; 4.1 kOhm, 60 uA at 0.25 V
+XRt1b src1n vss vss sky130_fd_pr__res_high_po w=1.41 l=17.0 ; matched to Rt1a
+XRdeg1 src1p src1n vss sky130_fd_pr__res_high_po w=1.41 l=8.47 ; 2.2 kOhm, gain 3.74 against RL1
+XRL1a vdd mid_n vss sky130_fd_pr__res_high_po w=1.41 l=25.04 ; 6.0 kOhm, 0.56 V drop, sets the trim LSB
+XRL1b vdd mid_p vss sky130_fd_pr__res_high_po w=1.41 l=25.04 ; matched to RL1a
 
-* stage 2
+* stage 2, laid ABBA between dummies
 * The loads form 8.2 kOhm to 0.3 vdd, so the output common mode moves with only 0.3 of the
 * supply and with 0.7 of the resistor spread, and stays within 1.0 to 1.35 V.
-XM2a outn mid_p src2p vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 ; 2.6 mS, small against Rdeg2
-XM2b outp mid_n src2n vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 ; matched to M2a
-XRdeg2 src2p src2n vss sky130_fd_pr__res_high_po w=2 l=14 ; 2.4 kOhm, gain 3.74 against the loads
-XMpsrca outp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=4 nf=36 ad=41.76 as=44.08 pd=298.44 ps=315.02 ; 180 uA, large area because its mismatch lands straight on the load
-XMpsrcb outn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=4 nf=36 ad=41.76 as=44.08 pd=298.44 ps=315.02 ; matched to Mpsrca
-XRLlowp outp vss vss sky130_fd_pr__res_high_po w=2 l=68 ; 11.7 kOhm to vss
-XRLlown outn vss vss sky130_fd_pr__res_high_po w=2 l=68 ; matched to RLlowp
-XRLhighp vdd outp vss sky130_fd_pr__res_high_po w=1 l=75 ; 27 kOhm to vdd
-XRLhighn vdd outn vss sky130_fd_pr__res_high_po w=1 l=75 ; matched to RLhighp
-XCoutp vss outp vss vss sky130_fd_pr__nfet_01v8 w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.35 pF gate, pole near 26 MHz with the comparator
-XCoutn vss outn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Coutp
+XM2a_0 outn mid_p src2p vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 2.6 mS over both cells, small against Rdeg2
+XM2b_0 outp mid_n src2n vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; matched to M2a
+XM2b_1 outp mid_n src2n vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; second half of M2b
+XM2a_1 outn mid_p src2p vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; second half of M2a
+XRdeg2 src2p src2n vss sky130_fd_pr__res_high_po w=1.41 l=9.53 ; 2.4 kOhm, gain 3.74 against the loads
+XMpsrca_0 outp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9 ; 180 uA over both cells, large area because its mismatch lands straight on the load
+XMpsrcb_0 outn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9 ; matched to Mpsrca
+XMpsrcb_1 outn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9 ; second half of Mpsrcb
+XMpsrca_1 outp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9 ; second half of Mpsrca
+XRLlowp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=47.6 ; 11.1 kOhm to vss
+XRLlown outn vss vss sky130_fd_pr__res_high_po w=1.41 l=47.6 ; matched to RLlowp
+XRLhighp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=51.44 ; 24 kOhm to vdd
+XRLhighn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=51.44 ; matched to RLhighp
+XCoutp vss outp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 90 fF of gate, which with the drawn wiring and the comparator centres the band
+XCoutn vss outn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to Coutp
 
 * vote filters
 * While cal is high these capacitors narrow stage 1's load and stage 2's output, which
@@ -60,24 +105,5 @@ XCocalp outp obot_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, stage 2 pole 
 XCocaln outn obot_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; matched to Cocalp
 XMocalp obot_p cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 300 Ohm on, zero above 500 MHz
 XMocaln obot_n cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mocalp
-
-* estimated wire loads
-Cwmidp mid_p vss 15f ; stage 1 to stage 2 and the trim DAC
-Cwmidn mid_n vss 15f
-Cwoutp outp vss 15f ; to the comparator and the threshold DAC
-Cwoutn outn vss 15f
-Cwfinp fin_p vss 20f ; Ccal top plate strap
-Cwfinn fin_n vss 20f
-
-* MIM bottom plates to substrate, which the kit's MIM model leaves out
-* The estimate is the metal-3 plate over field oxide, from the kit's Magic extraction rules
-* (12.4 aF/um2 of area and 41 aF/um of edge), 108 by 108 um for Ccal and 20 by 20 um for
-* the vote filters, plus the switch drain. The plates float while cal is low.
-Cwbotp bot_p vss 162f
-Cwbotn bot_n vss 162f
-Cwobotp obot_p vss 9f
-Cwobotn obot_n vss 9f
-Cwmbotp mbot_p vss 9f
-Cwmbotn mbot_n vss 9f
 
 .ends postamp

@@ -11,10 +11,11 @@ search of a 6-bit DAC, and done rises within 10 us of reset release.
 
 The channel is a fully differential TIA with common-mode feedback and a
 matched dummy input, a two-stage band-limiting post-amplifier, a trim DAC and
-a threshold DAC, a continuous-time comparator and a bias mirror tree. The TIA
-core is drawn and extracted; the other blocks are schematics with estimated
-wire loads. The calibration logic is synthesisable SystemVerilog and is
-routed for sky130hd.
+a threshold DAC, a continuous-time comparator and a bias mirror tree. All five
+blocks are drawn from the kit's device generators and every channel figure
+is simulated on their extracted netlists. The TIA's feedback network and the
+wiring between the blocks are schematics with estimated wire loads. The
+calibration logic is synthesisable SystemVerilog and is routed for sky130hd.
 
 .. code-block:: text
 
@@ -76,7 +77,9 @@ Pins
      - the channel's stop output, through a two-flop synchroniser
    * - thr_set[5:0]
      - input
-     - threshold code, loaded when calibration ends
+     - threshold code, sampled at every rising clock edge from the end of
+       calibration on and passed to thr one cycle later; drive it from the
+       clk domain
    * - trim[5:0], half, quarter
      - output
      - trim DAC code; quarter rises when the search ends
@@ -131,29 +134,29 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``make signoff`` (``signoff run`` on
-``signoff/pukari.toml`` and ``signoff/tia_core.toml``), made on 2026-12-22 on
-this release, and is the worst over the corners and samples that its row
+``signoff/pukari.toml`` and on each block's configuration), made on
+2026-12-22 on this release, and is the worst over the corners and samples that its row
 names. The table is written by ``doc/plots.py`` from that run's
 ``spec/values.csv``.
 
 .. include:: results_table.rst
 
-The source column says what each figure was simulated on. Extracted core
-means the whole channel in ngspice with the TIA core extracted from its
-layout (capacitance only) and the other blocks as schematics. The rows from
-detect_threshold on are the project's own, from the reviews of the plan and
-of the first cut, and tia_core_phase_margin judges the extracted core alone.
+The source column says what each figure was simulated on. Extracted blocks
+means the whole channel in ngspice with all five blocks extracted from their
+layouts (capacitance only). The rows from detect_threshold on are the
+project's own, from the reviews of the plan and of the first cut, and the
+last five judge each extracted block alone in its own configuration.
 
-The channel draws 6.52 mW at 1.8 V and 27 C, idle after calibration. Its
-transimpedance at the comparator input is 1.19 to 1.68 MOhm and its
-bandwidth 13.2 to 17.0 MHz over the corners, with 4.27 to 5.66 nA rms of
+The channel draws 6.50 mW at 1.8 V and 27 C, idle after calibration. Its
+transimpedance at the comparator input is 1.19 to 1.69 MOhm and its
+bandwidth 13.3 to 17.3 MHz over the corners, with 4.33 to 5.74 nA rms of
 input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
 is the smallest code whose shift at the comparator input is at least five
 times the output rms noise of the same run. A 200 nA, 10 ns echo fires
 exactly one stop pulse at every corner and on every mismatch sample, and a
 100 nA echo at tt.
 
-With cal high the comparator input carries 1.34 to 1.39 mV rms, within the
+With cal high the comparator input carries 1.31 to 1.39 mV rms, within the
 1.5 mV that the project set for a majority of eight votes (vote_noise). Its
 effect on the trim is shown by the 200-sample record below.
 
@@ -168,12 +171,12 @@ residual histogram from the last ``make record``.
 .. figure:: transimpedance.png
 
    Transimpedance from in to the comparator input (``ac`` bench, mid-scale
-   trim, cal low) at the four corners, extracted core.
+   trim, cal low) at the four corners, extracted blocks.
 
 .. figure:: noise_density.png
 
    Input-referred noise density (``noise`` bench), the output noise at the
-   comparator input over the mid-band transimpedance, extracted core.
+   comparator input over the mid-band transimpedance, extracted blocks.
 
 .. figure:: detect.png
 
@@ -186,10 +189,60 @@ residual histogram from the last ``make record``.
    Residual offset of 200 model samples at each slow corner, calibrated by
    the logic with vote noise (``make record``, ``results/residual_offset.txt``).
 
+
+Layout
+------
+
+Each block is drawn by its own Magic script (``layout/BLOCK.tcl``, ``make
+layout``) from the kit's device generators, with explicit wires, and the
+script writes its LEF. ``make extract`` flattens each layout and extracts it
+with capacitance only, merging parallel fingers and units into one device,
+and the channel's rows simulate those netlists. Each block has its own
+configuration (``signoff/BLOCK.toml``), which checks DRC in the kit's
+KLayout deck and Magic's full rules, LVS, extraction and its LEF, and holds
+one row on the block alone. The figures below come from the same ``make
+signoff`` run.
+
+.. include:: blocks_table.rst
+
+The TIA core's input pair and cascodes are interdigitated ABBA in
+five-finger units with dummies. The post-amplifier's two pairs are ABBA
+between dummy cells, Ccal is 20 MIM units of 27 um a side for each input in
+one array whose columns run ABBA ABBA, with the cal switches under the array
+beside the bottom-plate buses, and stage 1's and stage 2's resistors are each
+mirrored about their degeneration resistor. The DAC's 155 units of 2 um by
+8 um (86 for the reference, 63 for the bits, two in series for the half unit
+and four in series for the quarter unit) sit in one point-symmetric array of
+16 by 10 with a ring of dummy units, and the switches and bit drivers lie
+beyond it. The comparator's first pair is ABBA and the rest is symmetric. The
+bias tree's nfet reference and copy are interleaved ABBA ABBA between dummies,
+and each pfet output has a cell on each of two rows, mirrored about the
+reference diode in the middle.
+
 .. figure:: tia_core_layout.png
 
-   The drawn TIA core (``layout/tia_core.tcl``, pictured by
-   ``layout/plot_tia_core.py``).
+   TIA core (``layout/tia_core.tcl``).
+
+.. figure:: postamp_layout.png
+
+   Post-amplifier (``layout/postamp.tcl``): the Ccal array below, tails,
+   pairs and the pfet sources above it, resistors at the top and the vote
+   filters at the right.
+
+.. figure:: idac6_layout.png
+
+   Six-bit DAC (``layout/idac6.tcl``): the unit array below, the switches and
+   bit drivers above.
+
+.. figure:: comparator_layout.png
+
+   Comparator (``layout/comparator.tcl``).
+
+.. figure:: bias_layout.png
+
+   Bias tree (``layout/bias.tcl``).
+
+The pictures are drawn by ``layout/picture.py`` (``make layout-picture``).
 
 Start-up calibration
 --------------------
@@ -211,9 +264,16 @@ rises with done when the search ended at code 0 with half low or at code 63
 with half high, which tells you that the offset may lie beyond the trim
 range.
 
+From then on the logic copies thr_set into thr at every rising clock edge,
+so you can change the threshold while the channel runs. The new code reaches
+the threshold DAC one cycle after the edge that samples it. thr_set is not
+synchronised, so it must come from the clk domain and meet the flop's setup
+and hold. During calibration thr stays at zero whatever thr_set does.
+
 The transient trim of the whole channel on transistors is held to 4 mV on 40
-mismatch samples at each slow corner, but ngspice's devices make no noise in
-a transient. ``make record`` therefore calibrates 200 model samples at
+mismatch samples at each slow corner (at most 3.14 mV in this run), but ngspice's devices make no noise in
+a transient. ``make record``, last run before the blocks other than the TIA core were
+drawn, therefore calibrated 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
 at the corner (1.34 and 1.39 mV rms, each value held 164 and 169 ns to match
@@ -245,7 +305,7 @@ and every voltage taken at the comparator input:
 
 The command bench ``model`` runs the TIA, the post-amplifier, both DACs and
 the comparator at the corner that ``signoff`` gives it, with the extracted
-TIA core, fits the parameters with NumPy and SciPy, simulates the model and
+blocks, fits the parameters with NumPy and SciPy, simulates the model and
 the transistor channel, and prints the model's bandwidth error against the
 transistors (model_bandwidth). The trim steps are taken up from code 32,
 where the search decides. The parameters below are its fit in the same
@@ -253,8 +313,8 @@ where the search decides. The parameters below are its fit in the same
 
 .. include:: model_parameters.rst
 
-The model's bandwidth lay within 0.32 to 2.40 % of the transistor channel's
-(13.2 to 17.0 MHz) and its mid-band transimpedance within 0.52 %.
+The model's bandwidth lay within 0.19 to 1.84 % of the transistor channel's
+(13.3 to 17.3 MHz).
 
 Calibration logic
 -----------------
@@ -266,10 +326,11 @@ and 1,800 um2 after synthesis. The worst setup slack over the slow
 derate is 77.9 ns and the worst hold slack 0.12 ns, with no routing, DRC or
 antenna violation.
 
-The logic bench ran 93 checks around the model, all passed: offsets of each
+The logic bench ran 102 checks around the model, all passed: offsets of each
 sign, a DC input current, an offset halfway between two codes, offsets beyond
 each end of the range (at_limit rises), a second reset during calibration,
-a thr_set step during calibration, comparator noise that leaves every trial
+a thr_set step during calibration and one after done, which thr must follow
+at the next edge, comparator noise that leaves every trial
 at its majority boundary, and a start wait of 40 cycles. The reset test in
 Icarus found no unknown output bit during reset or after release.
 
@@ -281,5 +342,12 @@ Known limits
   run at its corner.
 - The channel's offset is trimmed once, at reset. Drift with temperature
   after calibration is not tracked.
-- Only the TIA core is drawn. The other blocks are schematics with estimated
-  wire loads, and the core's density and antenna rules were not run.
+- The blocks are drawn, but the channel as a whole is not: the TIA's feedback
+  network (Rf, Cf and the dummy capacitor) and the wiring between blocks are
+  schematics with estimated wire loads. Density and antenna rules were not
+  run on any block.
+- The comparator input settles from power-up 1.97 us after the supply ramp at
+  ss_cold, against the 2.0 us at which the first vote samples it, and
+  calibration ends 9.63 us after reset release against 10 us. Neither keeps
+  the 10 % margin that the project aims at; both stand in
+  ``signoff/pending``.

@@ -209,3 +209,75 @@ name. Figures are those of the run recorded in the README.
        MAJORITY = 12 with eight votes. ``logic`` (logic_bench) times the
        first trial and done to their clock edges with the start wait of 16
        cycles and with a variant built for 40.
+
+Review of the drawn blocks
+--------------------------
+
+The post-amplifier, both DACs, the comparator and the bias tree were drawn
+after the TIA core, each by its own Magic script from the kit's generators,
+and every channel row now simulates all five blocks extracted (capacitance
+only). The review of the drawings and of the model, logic and datasheet
+added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - With the blocks drawn, the channel bandwidth fell to 10.4 MHz at
+       ss_hot. The Ccal bottom plates load the Rs pole with 206 fF a side
+       to substrate and more between the array's p and n columns, and
+       channel tracks 0.6 um apart coupled mid_n to outp, a Miller
+       capacitance across stage 2.
+     - Tracks 1 um apart, each stage's outputs away from its own gate
+       track, stage 2's resistors over stage 2; Cmid removed and Cout cut to
+       a 1 um gate; Ccal 20 units a side with Rs at 5.0 kOhm, the same cal
+       band (design failures, Bandwidth after drawing).
+     - ``ac`` (bandwidth at every corner, all blocks extracted) and
+       ``noise`` (vote_noise).
+   * - L2
+     - minor
+     - The generators draw res_high_po only at the kit's widths and a MIM
+       of at most 30 um a side, so the 2 um and 1 um resistors and the
+       108 um Ccal plates of the schematics could not be drawn.
+     - Resistors moved to 1.41 um (0.69 um for RLhigh) with lengths that
+       keep their values by the kit's model; Ccal is 27 um MIM units; the
+       DAC's half and quarter units are two and four units in series.
+     - LVS of each block; postamp_gain, idac6_dnl and comparator_delay on
+       the extracted blocks.
+   * - L3
+     - minor
+     - A cell edit renumbers the devices after it, so each of the 40
+       fixed-seed mismatch samples draws new values for most devices. A
+       sample before and after a netlist change is not the same die, and a
+       sample that moves can pass unseen.
+     - ``make dies`` records the residual of each die at ss_cold and ss_hot
+       with a label, and compares two labels die by die.
+     - ``results/die_residuals.txt`` (before and after drawing).
+   * - L4
+     - minor
+     - startup_comparator reads 1.97 us against 2.0 us at ss_cold with the
+       blocks drawn, and calibration 9.63 us against 10 us, leaving under
+       10 % of either limit.
+     - Not fixed. Three attempts on the post-amplifier bias, the TIA core's
+       bias filter and the Ccal switching left the settling at 1.86 us or
+       more (design failures, Start-up margin). The fix belongs to the TIA
+       core's common-mode start-up.
+     - The goals startup_comparator_margin_pct and
+       calibration_time_margin_pct, pending.
+   * - M3
+     - serious
+     - After done, thr follows thr_set at every clock edge, which the
+       datasheet did not say and no case tested.
+     - It is meant: the threshold can be changed while the channel runs.
+       thr_set is sampled at each rising clock edge and reaches thr one
+       cycle later, so it must come from the clk domain. The datasheet says
+       so.
+     - ``logic`` (logic_bench, case threshold_live: thr_set steps after
+       done and thr must follow at the next edge).

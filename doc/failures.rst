@@ -318,3 +318,76 @@ earlier model ran in 0.3 s. Each stage now has a wide and a narrow node with
 constant time constants, both driven by the same input, and cal blends their
 outputs algebraically. The stalled sample then ran in 0.4 s, and the record
 took 7 minutes.
+
+Start-up margin
+---------------
+
+startup_comparator read 1.89 us against 2.0 us at ss_cold, and calibration
+ended 9.63 us after reset release against 10 us. Calibration takes 97 cycles,
+and only the 16-cycle start wait can shrink: 10 % of margin needs at most 9
+cycles of it, so the comparator input would have to settle within about
+1.2 us of the ramp's end instead of 2.0 us. Each attempt below ran the
+``startup`` bench at ss_cold (``signoff sim``) before the other blocks were
+drawn, with their schematics, and with the extracted TIA core unless it
+says otherwise.
+
+1. The post-amplifier's bias lines charged slowly: its 10 uA diode drives
+   about 20 pF of tail gates, and the pfet reference slews the Mpsrc gates
+   with 20 uA. With four times the current in both (ib_post 40 uA, Mpref
+   80 uA) the comparator common mode was up 0.6 us sooner, but the input
+   settled at 1.91 us, because Ccal still held a differential kick from the
+   TIA's power-up through its 150 to 190 ns time constant.
+2. Rpbf in the TIA core cut from 67 to 22 kOhm, so that vref and the
+   common-mode feed follow the bias line faster, run on the core's
+   schematic: the TIA output common mode settled in 0.81 us instead of
+   1.08 us, but the comparator input in 1.89 us against 1.87 us, and vote
+   noise rose from 1.39 to 1.40 mV at ss_hot.
+3. With attempt 2's core, cal raised from reset so that Ccal charges with the
+   ramp, and the Ccal bottom plates joined to each other instead of to vss,
+   grounded only for the first 200, 300 or 500 ns after the ramp, so that
+   cal makes no common-mode step: 1.86, 1.88 and 1.89 us. In every variant
+   the TIA's power-up transient (outputs down to 0.1 V near 1.2 us, and
+   450 mV differential when the plates were released) lands on Ccal, which
+   then sets the settling.
+
+A switch across Rs during the start wait would bypass Ccal's time constant,
+but it sits at about 1.0 V, where a transmission gate of 10 um devices
+measured 30 kOhm at ss_cold and 1.62 V. None of the three was kept. The
+margins stand in ``signoff/pending`` as the goals
+startup_comparator_margin_pct and calibration_time_margin_pct. The fix is at
+the TIA core's common-mode start-up, which is a change to the drawn core.
+
+Bandwidth after drawing
+-----------------------
+
+The first drawn post-amplifier lowered the channel bandwidth to 10.4 MHz at
+ss_hot and 13.3 MHz at ff_cold (``ac``, all five blocks extracted), against
+13.2 and 17.0 MHz with estimated wire loads. The ``ac`` bench probed at each
+node showed the loss at the Rs pole: the extracted fin nodes carried about
+0.44 pF more than the schematic, from the Ccal bottom plates to substrate
+(206 fF a side against 162 fF estimated), coupling between the p and n
+columns of the array, and the channel tracks. Tracks 0.6 um apart also
+coupled mid_n to outp by 25 fF, a Miller capacitance across stage 2.
+
+The tracks were spaced 1 um apart, with no stage output beside its own
+gate track, and stage 2's resistors moved over stage 2 (10.9 MHz). Cmid was
+removed and Cout shortened from 4.5 to 1 um, since the wiring now gives
+their capacitance (12.1 MHz). Ccal grew from 16 to 20 units a side with Rs
+cut from 6.3 to 5.0 kOhm, which keeps the cal band and shortens the Rs pole
+for the parts of the fin capacitance that do not scale with Ccal: 13.4 MHz
+at ss_hot and 17.3 MHz at ff_cold.
+
+Identical cells not placed
+--------------------------
+
+The first post-amplifier script drew 20 of its 32 MIM units. The kit's
+generator drops a new cell at the box, and Magic refused to place an
+identical unit on a copy that had not yet been moved away. Every generator
+call now starts from a reset box.
+
+Metal 5 contacts without a cut
+------------------------------
+
+LVS found the n columns of Ccal unconnected to fin_n. The via4 squares were
+drawn at the 0.8 um cut size, but Magic's via4 type includes its surround
+and is at least 1.18 um wide, so no cut was written. They are now 1.18 um.

@@ -23,7 +23,7 @@ def case_named(name):
     return next(case for case in logic.cases() if case.name == name)
 
 
-def synthetic_run(case, path, reverse_trim=False, quarter_edge=0):
+def synthetic_run(case, path, reverse_trim=False, quarter_edge=0, thr_frozen=False):
     """Bridge outputs of an ideal logic for one case, switching 1 ns after each expected clock edge."""
     trim, half, trials = case.expected()
     release = case.releases()[-1]
@@ -41,7 +41,8 @@ def synthetic_run(case, path, reverse_trim=False, quarter_edge=0):
         done = edge > finish
         return {
             "trim": code[0], "half": code[1],
-            "thr": case.thr_set if edge >= finish else 0,
+            "thr": (case.thr_at(logic.edge_time(release, finish if thr_frozen else edge))
+                    if edge >= finish else 0),
             "cal": int(logic.RESET_STAGES <= edge < finish),
             "done": int(done),
             "at_limit": int(done and logic.at_limit(trim, half)),
@@ -221,13 +222,28 @@ def test_sample_outside_the_run_is_refused():
 
 # judging
 
-@pytest.mark.parametrize("name", ["offset_positive", "below_range", "reset_restart", "start_wait_40"])
+@pytest.mark.parametrize("name", ["offset_positive", "below_range", "reset_restart", "start_wait_40",
+                                  "threshold_load", "threshold_live"])
 def test_ideal_run_passes(tmp_path, name):
     case = case_named(name)
     waves = logic.read_waves(synthetic_run(case, tmp_path / "run.dat"))
     checks = logic.judge(case, waves)
     assert failed(checks) == []
     assert len(checks) >= 7
+
+
+def test_threshold_that_stops_following_fails(tmp_path):
+    case = case_named("threshold_live")
+    waves = logic.read_waves(synthetic_run(case, tmp_path / "run.dat", thr_frozen=True))
+    assert failed(logic.judge(case, waves)) == ["thr_loaded"]
+
+
+def test_live_step_comes_after_done():
+    case = case_named("threshold_live")
+    done = logic.edge_time(case.releases()[-1], logic.done_edge(case.wait))
+    assert done + 0.5e-6 < case.thr_step < case.stop_time() - 0.5e-6
+    assert case.thr_at(case.thr_step - 1e-9) == 0
+    assert case.thr_at(case.thr_step + 1e-9) == case.thr_set
 
 
 def test_reversed_trim_fails(tmp_path):

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Residual offset of each fixed-seed die from the transient trim, before and after drawing."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+CONFIG = "signoff/pukari.toml"
+BENCH = "trim_mismatch"
+CORNERS = ["ss_cold", "ss_hot"]
+DIES = 40
+RESULTS = os.path.join(ROOT, "results", "die_residuals.txt")
+HEADER = "# Written by benches/dies.py (make dies); do not edit."
+FIGURES = ["residual_signed_mv", "cal_time_us"]
+
+
+def fail(message):
+    print(f"dies: error: {message}", flush=True)
+    sys.exit(1)
+
+
+def drawn_blocks(config):
+    """The blocks that the configuration simulates from their layout."""
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    return sorted(cell["name"] for cell in settings.get("cell", []) if cell.get("layout"))
+
+
+def run_corner(corner):
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(DIES)]
+    print("dies: " + " ".join(command), flush=True)
+    # a missed row also exits non-zero, so the figures read below decide whether the runs held
+    subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    base = os.path.join(ROOT, "build", "signoff", f"pukari.sim.{BENCH}", "spec", BENCH)
+    rows = {}
+    for die in range(1, DIES + 1):
+        log = os.path.join(base, f"{corner}_sample_{die}", "post.log")
+        if not os.path.isfile(log):
+            fail(f"no {log}")
+        figures = measure.logged_figures(log)
+        values = [figures.get(name) for name in FIGURES]
+        if any(value is None or not math.isfinite(value) for value in values):
+            fail(f"die {die} at {corner} printed no {' or '.join(FIGURES)}")
+        rows[die] = values
+    return rows
+
+
+def read_results():
+    """Earlier columns of the record, by label, with the blocks each was drawn with."""
+    columns, notes = {}, {}
+    if not os.path.isfile(RESULTS):
+        return columns, notes
+    with open(RESULTS) as handle:
+        for line in handle:
+            words = line.split()
+            if line.startswith("# label "):
+                notes[words[2]] = line[len("# label "):].rstrip("\n")
+            elif words and not line.startswith("#") and words[0] != "label":
+                label, corner, die = words[0], words[1], int(words[2])
+                columns.setdefault(label, {})[(corner, die)] = [float(words[3]), float(words[4])]
+    return columns, notes
+
+
+def write_results(columns, notes):
+    labels = sorted(columns)
+    with open(RESULTS, "w") as handle:
+        handle.write(HEADER + "\n")
+        handle.write(f"# Transient trim of the {DIES} fixed-seed dies of {BENCH} with no input current.\n")
+        handle.write("# A die is the mismatch draw of one seed. Every device added to a cell shifts the draws\n")
+        handle.write("# of the devices after it, so a die before and after a netlist change is not the same silicon.\n")
+        for label in labels:
+            handle.write(f"# label {notes[label]}\n")
+        handle.write("label corner die residual_mv cal_time_us\n")
+        for label in labels:
+            for (corner, die), (residual, cal_time) in sorted(columns[label].items()):
+                handle.write(f"{label} {corner} {die} {residual:.3f} {cal_time:.3f}\n")
+
+        # compare the labels die by die
+        if len(labels) == 2:
+            first, second = labels[::-1] if labels == ["after", "before"] else labels
+            handle.write(f"# change from {first} to {second}\n")
+            for corner in CORNERS:
+                moves = [(abs(columns[second][(corner, die)][0] - columns[first][(corner, die)][0]), die)
+                         for die in range(1, DIES + 1)
+                         if (corner, die) in columns[first] and (corner, die) in columns[second]]
+                if moves:
+                    largest, die = max(moves)
+                    moved = sum(1 for move, _ in moves if move > 1.0)
+                    handle.write(f"# {corner}: largest move {largest:.3f} mV on die {die}, "
+                                 f"{moved} of {len(moves)} dies moved more than 1 mV\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("label", help="column name, such as before or after")
+    options = parser.parse_args(argv)
+    if not options.label.isidentifier():
+        fail("the label must be one word")
+
+    blocks = drawn_blocks(CONFIG)
+    columns, notes = read_results()
+    columns[options.label] = {}
+    for corner in CORNERS:
+        for die, values in run_corner(corner).items():
+            columns[options.label][(corner, die)] = values
+        worst = max(abs(columns[options.label][(corner, die)][0]) for die in range(1, DIES + 1))
+        print(f"dies: {corner}: worst residual {worst:.3f} mV", flush=True)
+    drawn = ", ".join(blocks) if blocks else "none"
+    notes[options.label] = f"{options.label}: extracted blocks {drawn}; the rest schematic"
+    write_results(columns, notes)
+    print(f"dies: wrote {RESULTS}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,5 @@
+.subckt flat_blk out vss in
+X0 out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=8
+.ends
+.subckt other out vss in
+.ends

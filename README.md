@@ -10,10 +10,10 @@ with a successive-approximation search, down to a 1.62 V supply.
 The channel is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, and the calibration logic is synthesisable
 SystemVerilog. Every block is designed on transistors and simulated at the
-specification's corners. The TIA core is drawn by a Magic script from the
-kit's device generators, and every channel row simulates its extracted
-netlist. The other blocks are schematics with estimated wire loads. A
-Verilog-A model of the channel, fitted to block runs at each corner, carries
+specification's corners. All five blocks are drawn by Magic scripts from the
+kit's device generators, and every channel row simulates their extracted
+netlists. The TIA's feedback network and the wiring between the blocks are
+schematics with estimated wire loads. A Verilog-A model of the channel, fitted to block runs at each corner, carries
 the records that are too long for transistors, and the calibration logic is
 routed through the kit's stock OpenROAD flow.
 
@@ -42,101 +42,107 @@ the trim DAC's quarter unit centres the residual offset on zero.
 
 ## Layout
 
-The TIA core is drawn by `layout/tia_core.tcl`, which places the kit's
-generators and routes them with explicit wires (`make layout` writes
-`build/layout/tia_core.gds`). The input pair and its cascodes are
-common-centroid, interdigitated ABBA in units of five fingers, with dummy
-fingers at each end, and the tail sits under the pair's centre. The loads
-R1a, R2a, R1b, R2b are interleaved in one row and stage 2 is laid ABBA. The
-core measures 14,237 um2. `doc/tia_core_layout.png` is made by
-`make layout-picture`.
+Each block is drawn by its own Magic script in `layout/`, which places the
+kit's generators, routes them with explicit wires, writes the GDS and the
+LEF, and labels every port on metal (`make layout` builds all five into
+`build/layout` and `build/lef`). The shared drawing steps are in
+`layout/draw.tcl`. `make extract` flattens each layout and extracts it with
+capacitance only, merging parallel fingers and units into one device
+(`layout/extract.tcl`, `layout/netlist.py`), and the channel rows simulate
+those netlists. `make layout-picture` draws `doc/BLOCK_layout.png`.
 
-![TIA core layout](doc/tia_core_layout.png)
+| Block | Script | Matching | Area (um2) |
+|---|---|---|---|
+| tia_core | layout/tia_core.tcl | input pair and cascodes ABBA in five-finger units with dummies, tail under the pair's centre | 14,237 |
+| postamp | layout/postamp.tcl | both pairs ABBA between dummies; Ccal 20 MIM units a side, columns ABBA ABBA, cal switches under the array; each stage's resistors mirrored about its Rdeg | 86,673 |
+| idac6 | layout/idac6.tcl | 155 units of 2 by 8 um in one point-symmetric 16 by 10 array with a dummy ring; half and quarter units as two and four units in series | 11,129 |
+| comparator | layout/comparator.tcl | first pair ABBA, the rest symmetric | 5,030 |
+| bias | layout/bias.tcl | reference and copy ABBA ABBA between dummies; each output on two rows, mirrored about the reference diode | 2,904 |
+
+Drawing moved some sizes, because the generators draw res_high_po only at
+the kit's widths and a MIM of at most 30 um a side. The 2 um and 1 um
+resistors became 1.41 um (RLhigh 0.69 um) with lengths that keep their
+values, Ccal became 27 um units, and the DAC's half and quarter units became
+stacks of units. The drawn wiring then cost the channel bandwidth, and the
+post-amplifier was re-centred: Ccal grew from 16 to 20 units a side with Rs
+cut from 6.3 to 5.0 kOhm (the same cal band), stage 1's load capacitors went
+and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
+
+![TIA core](doc/tia_core_layout.png)
+![Post-amplifier](doc/postamp_layout.png)
+![DAC](doc/idac6_layout.png)
+![Comparator](doc/comparator_layout.png)
+![Bias tree](doc/bias_layout.png)
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | cells/bias.spice | mirror tree from the 10 uA reference, one output a block |
+| bias | cells/bias.spice, layout/bias.tcl | mirror tree from the 10 uA reference, one output a block; drawn |
 | tia_core | cells/tia_core.spice, layout/tia_core.tcl | cascoded NMOS input pair, second stage, input common-mode loop; drawn |
 | tia | cells/tia.spice | tia_core with Rf = 100 kOhm and Cf on each side, 3.5 pF dummy input |
-| postamp | cells/postamp.spice | Rs with switched Ccal, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages |
-| idac6 | cells/idac6.spice | 6-bit binary current-steering DAC with a half unit and a quarter unit, used for trim and threshold |
-| comparator | cells/comparator.spice | three resistively loaded stages, differential-to-CMOS stage, inverter |
+| postamp | cells/postamp.spice, layout/postamp.tcl | Rs with switched Ccal, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages; drawn |
+| idac6 | cells/idac6.spice, layout/idac6.tcl | 6-bit binary current-steering DAC with a half unit and a quarter unit, used for trim and threshold; drawn |
+| comparator | cells/comparator.spice, layout/comparator.tcl | three resistively loaded stages, differential-to-CMOS stage, inverter; drawn |
 | pukari | cells/pukari.spice | the channel |
 | pukari_cal | rtl/pukari_cal.sv, flow/ | start-up calibration state machine, and its flow set-up |
 | pukari_channel | model/pukari_channel.va, model/fit.py | Verilog-A channel model and the fits of its parameters |
 
 ## Results
 
-These figures come from the run of `make signoff` (`signoff run` on
-`signoff/pukari.toml` and `signoff/tia_core.toml`) made on 2026-12-22 on the
-cells, layout, model, logic and benches of this release. The channel's
-verdict was `SIGNOFF PASS`, with every row met and nothing pending, and the
-core's was `SIGNOFF PASS`. Every channel row
-simulates the extracted TIA core (capacitance only) with the other blocks as
-schematics, and tia_core_phase_margin judges the extracted core alone.
-model_bandwidth compares the fitted model with the transistor channel at the
-same corner. The logic rows run the RTL against the model in Verilator and
-in Icarus, and the flow rows the routed block at the flow's own slow and fast
-corners. Rows without samples hold at tt, ss_cold, ss_hot and ff_cold unless
-the lock names fewer corners, and the mismatch rows cover 40 fixed-seed
-samples at ss_cold and ss_hot. The rows from detect_threshold down are the
-project's own, from the reviews of the plan and of the first cut. The goal
-offset_cover_mv, the reach less 1.5 times the largest pre-trim offset, read
-104.3 mV.
+These figures come from the run of `make signoff` made on 2026-12-22 on the
+cells, layout, model, logic and benches of this release. It ran `signoff
+run` on the six configurations in `signoff/`. The channel's verdict was
+`SIGNOFF OPEN`: all 28 rows were met and the three planted faults of the
+channel were caught, and the two start-up margin goals below stand in
+`signoff/pending`. Each drawn block's verdict was `SIGNOFF PASS`. The table
+of every row, with its worst value, corner and source, is
+`doc/results_table.rst` in the datasheet, written from that run by `make
+plots`.
 
-| Row | Limit | Unit | Worst | Where | Range | Source | Status |
-|---|---|---|---|---|---|---|---|
-| detect_typical | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met |
-| detect | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met |
-| detect_weak | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met (stretch) |
-| transimpedance | at least 1000 | kOhm | 1193 | ff_cold | 1193 to 1683 | extracted core | met |
-| bandwidth | at least 12, at most 22 | MHz | 13.2 | ss_hot | 13.2 to 17.0 | extracted core | met |
-| noise | at most 10 | nA | 5.66 | ff_cold | 4.27 to 5.66 | extracted core | met |
-| noise_stretch | at most 6 | nA | 4.90 | tt | 4.90 | extracted core | met (stretch) |
-| tia_phase_margin | at least 45 | deg | 68.6 | ss_cold | 68.6 to 71.8 | extracted core | met |
-| cmfb_phase_margin | at least 45 | deg | 82.7 | tt | 82.7 to 83.3 | extracted core | met |
-| overload_pulses | at least 1, at most 1 | pulses | 1 | tt | 1 | extracted core | met |
-| overload_recovery | at most 5 | mV | 2.19e-03 | ss_cold | 3.27e-05 to 2.19e-03 | extracted core | met |
-| residual_offset | at most 4 | mV | 0.284 | ss_hot | 0.137 to 0.284 | extracted core | met |
-| calibration_time | at most 10 | us | 9.63 | tt | 9.63 | extracted core | met |
-| residual_offset_mismatch | at most 4 | mV | 1.45 | ss_cold sample 4 | 0.032 to 1.45 | extracted core | met |
-| offset_range | at least 150 | mV | 170 | ss_hot sample 5 | 170 to 188 | extracted core | met |
-| offset_pretrim | at most 100 | mV | 44.1 | ss_cold sample 2 | 0.15 to 44.1 | extracted core | met (stretch) |
-| power | at most 10 | mW | 6.52 | tt | 6.52 | extracted core | met |
-| model_bandwidth | at most 10 | % | 2.40 | ss_hot | 0.322 to 2.40 | model against the extracted core | met |
-| logic_bench | at most 0 | failures | 0 | no analog corner | 0 | RTL in Verilator around the model | met |
-| logic_reset | at most 0 | bits | 0 | no analog corner | 0 | RTL in Icarus | met |
-| flow_setup_slack | at least 0 | ns | 77.9 | flow's slow and fast corners | 77.9 | routed logic | met |
-| flow_hold_slack | at least 0 | ns | 0.12 | flow's slow and fast corners | 0.12 | routed logic | met |
-| flow_violations | at most 0 | violations | 0 | routed block | 0 | routed logic | met |
-| detect_threshold | at least 5 | sigma | 5.02 | tt | 5.02 to 5.18 | extracted core | met |
-| overload_threshold | at least 5 | sigma | 5.02 | tt | 5.02 to 5.18 | extracted core | met |
-| vote_noise | at most 1.5 | mV | 1.39 | ss_hot | 1.34 to 1.39 | extracted core | met |
-| residual_offset_samples | at most 4 | mV | 1.94 | ss_cold sample 21 | 0.032 to 1.94 | extracted core | met |
-| calibration_time_samples | at most 10 | us | 9.63 | ss_cold sample 1 | 9.63 | extracted core | met |
-| detect_samples | at least 1, at most 1 | pulses | 1 | ss_cold sample 1 | 1 | extracted core | met |
-| startup_tia_cm | at most 2 | us | 1.12 | ss_cold | 0.798 to 1.12 | extracted core | met |
-| startup_comparator | at most 2 | us | 1.89 | ss_cold | 0.932 to 1.89 | extracted core | met |
-| tia_core_phase_margin | at least 45 | deg | 68.6 | ss_cold | 68.6 to 71.8 | extracted core alone (signoff/tia_core.toml) | met |
+Every channel row simulates all five blocks extracted (capacitance only).
+Over tt, ss_cold, ss_hot and ff_cold the transimpedance was 1193 to
+1688 kOhm, the bandwidth 13.3 to 17.3 MHz, the input-referred noise 4.33 to
+5.74 nA rms, the vote noise with cal high 1.31 to 1.39 mV and the power
+6.50 mW at tt. Over 40 mismatch samples at each slow corner the transient
+trim with no input current left at most 3.14 mV (ss_cold sample 10) and the
+DC search at most 1.49 mV. The model's bandwidth was within 0.19 to 1.84 %
+of the transistors'. The goal offset_cover_mv read 98.2 mV.
 
-The drawn core passed DRC with no error in the kit's KLayout deck and in
-Magic's full rules, matched its schematic in LVS (29 devices) and extracted
-1,152 fF of wiring. Density and antenna rules were not run, because the core
-is no finished tile and its gates are driven from inside the channel. All
-four planted faults were caught in the same run:
+| Block row | Limit | Worst | Where |
+|---|---|---|---|
+| postamp_gain | at least 12.5 V/V | 13.4 | ss_hot |
+| idac6_dnl | within 0.5 LSB | -0.047 | ff_cold |
+| comparator_delay | at most 3 ns | 2.59 | ss_cold |
+| bias_accuracy | at most 5 % | 2.60 | ss_cold |
+| tia_core_phase_margin | at least 45 deg | 69.5 | ss_hot |
+
+Each drawn block passed DRC with no error in the kit's KLayout deck and in
+Magic's full rules, matched its schematic in LVS and passed its LEF check.
+Density and antenna rules were not run, because no block is a finished tile
+and their gates are driven from inside the channel. Every planted fault was
+caught in the same run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/postamp_degeneration_length.patch` | stage 1 degeneration resistor ten times too long | transimpedance |
+| `tests/faults/tia_feedback_length.patch` | Rfp ten times too short | transimpedance |
 | `tests/faults/channel_mid_wire_load_unit.patch` | wire load on mid_n written 10p for 10f in the channel | model_bandwidth (model against transistors) |
-| `tests/faults/tia_core_open_inp_rail.patch` | open via on the core's input rail | LVS |
 | `tests/faults/cal_keep_misses_last_vote.patch` | keep rule counts seven of the eight votes | logic_bench |
+| `tests/faults/tia_core_open_inp_rail.patch` | open via on the core's input rail | LVS of tia_core |
+| `tests/faults/postamp_rl1a_on_mid_p.patch` | RL1a landed on the mid_p track | LVS of postamp |
+| `tests/faults/idac6_floorplan_unit_on_bit4.patch` | one bit-5 unit typed as bit 4 in the floorplan | LVS of idac6 |
+| `tests/faults/comparator_crossover_out_n.patch` | stage crossover lands the a gates on out_n | LVS of comparator |
+| `tests/faults/bias_thr2_on_cmp_track.patch` | Mthr2's cells on the ib_cmp track | LVS of bias |
+
+`results/die_residuals.txt` (`make dies`) holds the residual of each of the
+40 fixed-seed dies at ss_cold and ss_hot with the blocks as schematics
+(before) and drawn (after). A cell edit renumbers the devices after it, so a
+die before and after is not the same silicon, and the file says which dies
+moved.
 
 The 200-sample residual record (`make record`, `results/residual_offset.txt`)
-calibrated 200 model samples at each slow corner with vote noise sized from
-the noise bench. No sample ended beyond 4 mV at either corner (worst
--3.11 mV), and the search alone, before the quarter step, left 7 at ss_cold
-and 3 at ss_hot beyond it.
+was last made before the blocks were drawn. It calibrated 200 model samples
+at each slow corner with vote noise sized from the noise bench. No sample
+ended beyond 4 mV at either corner (worst -3.11 mV), and the search alone,
+before the quarter step, left 7 at ss_cold and 3 at ss_hot beyond it.
 
 ## Sign-off
 
@@ -144,9 +150,10 @@ The project needs the `signoff` command, which is installed on the project's
 machines and is not part of this repository. It runs the benches of
 `signoff/pukari.toml` at every corner and mismatch sample that the rows name,
 and holds each figure to the specification's limits in
-`signoff/pukari.limits.toml`. `signoff/tia_core.toml` judges the drawn core
-alone: DRC, LVS, capacitance extraction and its phase margin against
-`signoff/tia_core.limits.toml`. Only a run whose last line is `SIGNOFF PASS`
+`signoff/pukari.limits.toml`. `signoff/tia_core.toml`,
+`signoff/postamp.toml`, `signoff/idac6.toml`, `signoff/comparator.toml` and
+`signoff/bias.toml` judge each drawn block alone: DRC, LVS, capacitance
+extraction, its LEF and one row against its own locked limits. Only a run whose last line is `SIGNOFF PASS`
 is signed off. While items stand in `signoff/pending`, the verdict is
 `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -168,7 +175,7 @@ is signed off. While items stand in `signoff/pending`, the verdict is
 | clk | input | 10 MHz clock |
 | rst_n | input | asynchronous reset, released through a two-flop synchroniser |
 | comp | input | the channel's stop output, through a two-flop synchroniser |
-| thr_set[5:0] | input | threshold code, loaded when calibration ends |
+| thr_set[5:0] | input | threshold code, sampled at every rising clock edge once calibration has ended; drive it from the clk domain |
 | trim[5:0], half | output | trim DAC code |
 | quarter | output | quarter unit, raised when the search ends to centre the residual |
 | thr[5:0] | output | threshold DAC code, zero during calibration |
@@ -189,8 +196,9 @@ side it has at code zero. That leaves the comparator input between minus half
 an LSB and zero, so the logic raises the quarter unit when the last trial
 ends, which centres the residual on zero. It drops cal and loads thr from
 thr_set in the same cycle, one cycle before done rises, so that the threshold
-step has settled when done is asserted. thr follows thr_set for as long as
-done is high.
+step has settled when done is asserted. From then on thr follows thr_set at
+every rising clock edge, one cycle late, so the threshold can be changed
+while the channel runs; the logic bench's threshold_live case checks it.
 
 ## Running
 
@@ -205,14 +213,16 @@ model and runs the detect bench at the typical corner.
 | `make` | detect bench at tt |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench of `signoff/pukari.toml` at one corner |
 | `make block BENCH=tia_ac CORNER=tt` | one block bench of `benches/blocks` at one corner |
-| `make layout` | the TIA core's GDS from its Magic script |
-| `make layout-picture` | `doc/tia_core_layout.png`, with KLayout's Python module (`$PYTHON_EXE`) |
+| `make layout` | every block's GDS and LEF from its Magic script |
+| `make extract` | the blocks' flat extractions with merged devices, which the channel rows simulate |
+| `make layout-picture` | `doc/BLOCK_layout.png` for each block, with KLayout's Python module (`$PYTHON_EXE`) |
 | `make model` | the channel model, `build/model/pukari_channel.osdi`, by OpenVAF |
 | `make flow` | the calibration logic through the stock OpenROAD flow, in `build/flow` |
 | `make record` | the 200-sample residual record at ss_cold and ss_hot, into `results/residual_offset.txt` and `doc/residual_offset.png` (outside CI) |
+| `make dies LABEL=after` | the residual of each of the 40 fixed-seed dies at ss_cold and ss_hot, into `results/die_residuals.txt` under the label (outside CI) |
 | `make plots` | the datasheet's curves and tables in `doc/`, from the last `make signoff` and `make record` |
 | `make crossings` | each block's shortest bench and the channel's ac and noise at the corner crossings, into `results/crossings.txt` (outside CI) |
-| `make signoff` | the layout, then `signoff run` on each configuration in `signoff/` |
+| `make signoff` | the layout and extractions, then `signoff run` on each configuration in `signoff/` |
 | `make unit` | the Python tests of the measurements, fits and scripts |
 | `make test` | the project's test command: logic and model build, unit tests, pending list, sign-off |
 
@@ -231,7 +241,7 @@ stop.
 Three benches are commands. `benches/model.py` runs the block decks of
 `benches/model/` and the transistor channel at the corner that `signoff`
 gives it, fits the model's parameters (`model/fit.py`), simulates the model
-and prints its bandwidth error. `benches/logic.py` runs ten cases of the
+and prints its bandwidth error. `benches/logic.py` runs eleven cases of the
 logic around the model in ngspice with d_cosim and checks each against the
 search that the model's parameters call for, then runs the reset test in
 Icarus. `flow/run.py` runs the stock flow on `pukari_cal` for sky130hd at
@@ -251,7 +261,8 @@ ngspice's devices are silent in transient, that noise is an estimate from
 The crossings are slow and cold (ss, 1.62 V, -40 C), fast and hot at low
 supply (ff, 1.62 V, 85 C), typical transistors with resistors and capacitors
 both high and both low, and slow transistors at 85 C with low passives. The
-last run of `make crossings`, with the extracted TIA core, met the
+last run of `make crossings`, made before the other blocks were drawn and
+with the extracted TIA core, met the
 transimpedance, bandwidth and noise rows at every one of them, and the vote
 noise stayed at or below 1.45 mV, highest at typical transistors with high
 passives. The smallest
@@ -261,9 +272,15 @@ transimpedance, 1034 kOhm, came at the slow, hot, low-passive crossing
 ## Pending
 
 Every row that is not met, and every part of the specification not yet
-built, stands in `signoff/pending`, which CI prints. In this release the list
-is empty.
+built, stands in `signoff/pending`, which CI prints. In this release it holds
+the two start-up margin goals of `signoff/pukari.toml`. The comparator input
+settles from power-up 1.97 us after the supply ramp at ss_cold, against the
+first vote at 2.0 us (1.3 % to spare), and calibration ends 9.63 us after
+reset release (3.7 % to spare), where the project aims at 10 % on both. Both
+limits are met. Three attempts on the post-amplifier's bias, the TIA core's
+bias filter and the switching of Ccal are recorded in `doc/failures.rst`
+(Start-up margin); the fix belongs to the TIA core's common-mode start-up.
 
-The design review of the plan and of the first cut, with the run that covers
+The design review of the plan, of the first cut and of the drawn blocks, with the run that covers
 each finding, is in `doc/design_review.rst`, and the failures met while
 designing are in `doc/failures.rst`.
