@@ -31,15 +31,23 @@ def drawn_blocks(config):
     """The blocks that the configuration simulates from their layout."""
     with open(config, "rb") as handle:
         settings = tomllib.load(handle)
-    return sorted(cell["name"] for cell in settings.get("cell", []) if cell.get("layout"))
+    library = settings.get("library", {})
+    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
+    for cell in settings.get("cell", []):
+        layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], ""))
+    return sorted(name for name, layout in layouts.items() if layout)
 
 
-def run_corner(corner):
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(DIES)]
-    print("dies: " + " ".join(command), flush=True)
-    # a missed row also exits non-zero, so the figures read below decide whether the runs held
-    subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    base = os.path.join(ROOT, "build", "signoff", f"pukari.sim.{BENCH}", "spec", BENCH)
+def run_corner(corner, base=None):
+    """Each die's figures at a corner, simulated now or read from a finished run's folder."""
+    if base is None:
+        command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(DIES)]
+        print("dies: " + " ".join(command), flush=True)
+        # a missed row also exits non-zero, so the figures read below decide whether the runs held
+        subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        base = os.path.join(ROOT, "build", "signoff", f"pukari.sim.{BENCH}", "spec", BENCH)
+    else:
+        print(f"dies: reading {corner} from {base}", flush=True)
     rows = {}
     for die in range(1, DIES + 1):
         log = os.path.join(base, f"{corner}_sample_{die}", "post.log")
@@ -62,7 +70,7 @@ def read_results():
         for line in handle:
             words = line.split()
             if line.startswith("# label "):
-                notes[words[2]] = line[len("# label "):].rstrip("\n")
+                notes[words[2].rstrip(":")] = line[len("# label "):].rstrip("\n")
             elif words and not line.startswith("#") and words[0] != "label":
                 label, corner, die = words[0], words[1], int(words[2])
                 columns.setdefault(label, {})[(corner, die)] = [float(words[3]), float(words[4])]
@@ -101,6 +109,8 @@ def write_results(columns, notes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("label", help="column name, such as before or after")
+    parser.add_argument("--run", help="spec folder of a finished signoff run of signoff/pukari.toml to read "
+                        "instead of simulating, such as build/signoff/pukari/spec/trim_mismatch")
     options = parser.parse_args(argv)
     if not options.label.isidentifier():
         fail("the label must be one word")
@@ -109,12 +119,13 @@ def main(argv=None):
     columns, notes = read_results()
     columns[options.label] = {}
     for corner in CORNERS:
-        for die, values in run_corner(corner).items():
+        for die, values in run_corner(corner, options.run).items():
             columns[options.label][(corner, die)] = values
         worst = max(abs(columns[options.label][(corner, die)][0]) for die in range(1, DIES + 1))
         print(f"dies: {corner}: worst residual {worst:.3f} mV", flush=True)
     drawn = ", ".join(blocks) if blocks else "none"
-    notes[options.label] = f"{options.label}: extracted blocks {drawn}; the rest schematic"
+    source = f"read from {options.run}" if options.run else "simulated by make dies"
+    notes[options.label] = f"{options.label}: extracted blocks {drawn}; the rest schematic; {source}"
     write_results(columns, notes)
     print(f"dies: wrote {RESULTS}", flush=True)
 

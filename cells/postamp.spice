@@ -95,8 +95,8 @@ XCoutn vss outn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.0 ad=2.9 as=2.9 pd=20.5
 * vote filters
 * While cal is high these capacitors narrow stage 1's load and stage 2's output, which
 * removes the post-amplifier noise that Ccal cannot reach. The trim steps land on mid, so
-* each pole stays under 15 ns (10.2 and 13.4 ns at ss_hot). At the first vote an MSB step
-* is within 1.3 mV of its final value, against 0.9 mV without these filters (idac6_step).
+* each pole stays under 15 ns. At the first vote an MSB step is within 0.68 to 0.86 mV of
+* its final value over the corners (idac6_step).
 XCmcalp mid_p mbot_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, mid pole near 20 MHz while cal is high
 XCmcaln mid_n mbot_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; matched to Cmcalp
 XMmcalp mbot_p cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 300 Ohm on, zero above 500 MHz

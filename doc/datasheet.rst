@@ -272,19 +272,18 @@ and hold. During calibration thr stays at zero whatever thr_set does.
 
 The transient trim of the whole channel on transistors is held to 4 mV on 40
 mismatch samples at each slow corner (at most 3.14 mV in this run), but ngspice's devices make no noise in
-a transient. ``make record``, last run before the blocks other than the TIA core were
-drawn, therefore calibrated 200 model samples at
+a transient. ``make record`` therefore calibrates 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
-at the corner (1.34 and 1.39 mV rms, each value held 164 and 169 ns to match
+at the corner (1.31 and 1.39 mV rms, each value held 165 and 169 ns to match
 the correlation that its spectrum gives one clock period apart). Each
 sample's offset is drawn from the spread of the offset bench's 40 mismatch
-samples (sigma 19.5 and 17.7 mV) and its trim weights from the model bench's
-runs of the same samples. No sample ended beyond 4 mV at either corner
-(worst -3.11 mV at ss_cold and -2.96 mV at ss_hot), the residual's sigma was
-1.24 and 1.15 mV, and calibration ended within 9.63 us in every sample.
-Before the quarter step, the search itself had left 7 and 3 samples beyond
-4 mV.
+samples (sigma 18.6 and 17.7 mV) and its trim weights from the model bench's
+runs of the same samples, all on the extracted blocks. In the last run no
+sample ended beyond 4 mV at either corner (worst -3.23 mV at ss_cold and
+-3.34 mV at ss_hot), the residual's sigma was 1.13 and 1.17 mV, and
+calibration ended within 9.63 us in every sample. Before the quarter step,
+the search itself had left 3 and 2 samples beyond 4 mV.
 
 Channel model
 -------------

@@ -91,13 +91,12 @@ name. Figures are those of the run recorded in the README.
      - The trim DAC injects at stage 1's loads, after Ccal. With cal low its
        MSB step settles to 0.5 mV within 52 ns at tt. The search runs with cal
        high, however, and there the ``idac6_step`` block bench shows a slower
-       tail, present before the vote filters too: 100 ns after a step from
-       code 32 to 0 the comparator input is within 0.84 to 1.30 mV of its
-       final value over the corners (about 0.2 LSB, against the 0.1 LSB
-       aimed at), and within 0.5 mV after 116 to 181 ns. Only the first votes
-       of the MSB trial see it. The capacitors that cal switches onto stage
-       1's loads and stage 2's outputs hold the trim path's poles at 10.2 and
-       13.4 ns at ss_hot.
+       tail, present before the vote filters too. With the post-amplifier as
+       re-centred for its drawing (no Cmid, a shorter Cout), 100 ns after a
+       step from code 32 to 0 the comparator input is within 0.68 to 0.86 mV
+       of its final value over the corners (about 0.15 LSB, against the
+       0.1 LSB aimed at), and within 0.5 mV after 115 to 154 ns; before, it
+       was 0.84 to 1.30 mV. Only the first votes of the MSB trial see it.
      - ``trim`` (residual_offset) and ``trim_mismatch``
        (residual_offset_samples, whose transient trials include the tail).
    * - 9
@@ -151,7 +150,7 @@ name. Figures are those of the run recorded in the README.
        zero.
      - Project row vote_noise (at most 1.5 mV at every corner). ``make
        record``: with the centring step no model sample of 200 ends beyond
-       4 mV at ss_cold or ss_hot, against 7 and 3 from the search alone. ``logic`` checks that the quarter unit rises one cycle before
+       4 mV at ss_cold or ss_hot, against 3 and 2 from the search alone. ``logic`` checks that the quarter unit rises one cycle before
        done.
    * - R3
      - serious

@@ -607,4 +607,9 @@ select top cell
 puts "writing build/layout/tia_core.gds"
 file mkdir build/layout
 gds write build/layout/tia_core.gds
+
+# Write the abstract, every metal under a pin or an obstruction
+puts "writing build/lef/tia_core.lef"
+file mkdir build/lef
+lef write build/lef/tia_core.lef -hide
 quit -noprompt

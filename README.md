@@ -134,15 +134,18 @@ caught in the same run:
 
 `results/die_residuals.txt` (`make dies`) holds the residual of each of the
 40 fixed-seed dies at ss_cold and ss_hot with the blocks as schematics
-(before) and drawn (after). A cell edit renumbers the devices after it, so a
-die before and after is not the same silicon, and the file says which dies
-moved.
+(before, simulated by `make dies`) and drawn (after, read from the `make
+signoff` run's trim_mismatch folders by `benches/dies.py --run`). A cell edit
+renumbers the devices after it, so a die before and after is not the same
+silicon. 23 of the 40 dies at ss_cold and 15 at ss_hot moved by more than
+1 mV, most of all die 10 at ss_cold, from -1.37 to 3.14 mV.
 
-The 200-sample residual record (`make record`, `results/residual_offset.txt`)
-was last made before the blocks were drawn. It calibrated 200 model samples
-at each slow corner with vote noise sized from the noise bench. No sample
-ended beyond 4 mV at either corner (worst -3.11 mV), and the search alone,
-before the quarter step, left 7 at ss_cold and 3 at ss_hot beyond it.
+The 200-sample residual record (`make record`, `results/residual_offset.txt`),
+run on this release with the model fitted to the extracted blocks,
+calibrated 200 model samples at each slow corner with vote noise sized from
+the noise bench. No sample ended beyond 4 mV at either corner (worst
+-3.23 mV at ss_cold and -3.34 mV at ss_hot), and the search alone, before
+the quarter step, left 3 at ss_cold and 2 at ss_hot beyond it.
 
 ## Sign-off
 
