@@ -59,10 +59,11 @@ record: rtl model extract
 	python3 benches/record.py
 	python3 doc/plots.py residual
 
-# residual of each fixed-seed die at the slow corners, outside CI (LABEL=before or after)
+# residual of each fixed-seed die at the slow corners from the last make signoff run,
+# outside CI (LABEL=before or after)
 LABEL ?= after
-dies: rtl model extract
-	python3 benches/dies.py $(LABEL)
+dies:
+	python3 benches/dies.py $(LABEL) --run $(BUILD)/signoff/pukari/spec/trim_mismatch
 
 # datasheet curves and tables from the last make signoff and make record
 plots:
@@ -95,9 +96,7 @@ extract: layout
 	done
 
 layout-picture: layout
-	@for cell in $(DRAWN); do \
-	    $(PYTHON_EXE) layout/picture.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
-	done
+	PYTHON_EXE=$(PYTHON_EXE) python3 doc/plots.py layout
 
 signoff: rtl model extract
 	@for config in $(CONFIGS); do \

@@ -2,21 +2,19 @@
 """Residual offset of each fixed-seed die from the transient trim, before and after drawing."""
 
 import argparse
-import math
 import os
-import subprocess
 import sys
 import tomllib
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import measure  # noqa: E402
+import record  # noqa: E402
 
-CONFIG = "signoff/pukari.toml"
+CONFIG = record.CONFIG
 BENCH = "trim_mismatch"
 CORNERS = ["ss_cold", "ss_hot"]
-DIES = 40
+DIES = record.TRANSISTOR_SAMPLES
 RESULTS = os.path.join(ROOT, "results", "die_residuals.txt")
 HEADER = "# Written by benches/dies.py (make dies); do not edit."
 FIGURES = ["residual_signed_mv", "cal_time_us"]
@@ -41,24 +39,12 @@ def drawn_blocks(config):
 def run_corner(corner, base=None):
     """Each die's figures at a corner, simulated now or read from a finished run's folder."""
     if base is None:
-        command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(DIES)]
-        print("dies: " + " ".join(command), flush=True)
-        # a missed row also exits non-zero, so the figures read below decide whether the runs held
-        subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        base = os.path.join(ROOT, "build", "signoff", f"pukari.sim.{BENCH}", "spec", BENCH)
+        base = record.signoff_sim(BENCH, corner, DIES)
     else:
         print(f"dies: reading {corner} from {base}", flush=True)
-    rows = {}
-    for die in range(1, DIES + 1):
-        log = os.path.join(base, f"{corner}_sample_{die}", "post.log")
-        if not os.path.isfile(log):
-            fail(f"no {log}")
-        figures = measure.logged_figures(log)
-        values = [figures.get(name) for name in FIGURES]
-        if any(value is None or not math.isfinite(value) for value in values):
-            fail(f"die {die} at {corner} printed no {' or '.join(FIGURES)}")
-        rows[die] = values
-    return rows
+    folders = record.sample_folders(base, corner)
+    return {die: [record.printed(folder, name) for name in FIGURES]
+            for die, folder in enumerate(folders, start=1)}
 
 
 def read_results():

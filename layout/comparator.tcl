@@ -132,10 +132,6 @@ stage 3 $x3 {M3a M3b} 2 0.15 1 2.05
 
 # Run each stage's outputs to its loads and on to the next stage
 foreach x [list $x1 $x2 $x3] {
-    rect m2 [expr {$x - 5.7}] [expr {$y_out_n - 0.16}] [expr {$x - 3.0}] [expr {$y_out_n + 0.16}]
-    rect m2 [expr {$x + 3.0}] [expr {$y_out_p - 0.16}] [expr {$x + 5.7}] [expr {$y_out_p + 0.16}]
-}
-foreach x [list $x1 $x2 $x3] {
     rect m2 [expr {$x - 5.7}] [expr {$y_out_n - 0.16}] [expr {$x + 4.8}] [expr {$y_out_n + 0.16}]
     rect m2 [expr {$x - 4.8}] [expr {$y_out_p - 0.16}] [expr {$x + 5.7}] [expr {$y_out_p + 0.16}]
 }

@@ -96,7 +96,6 @@ proc mos {name type x y w l nf} {
     set geo($name,diff_low) [expr {$y - $side * $shift - $w / 2.0}]
     set geo($name,diff_high) [expr {$y - $side * $shift + $w / 2.0}]
     set geo($name,pad) [expr {$y + $side * $pad}]
-    set geo($name,ring_x) [expr {$nf * $pitch / 2.0 + 0.655}]
     set geo($name,ring_y) $ring_y
     # body tie bar on the far ring side
     set geo($name,tie) [expr {$y - $side * ($ring_y - 0.085)}]
@@ -111,27 +110,6 @@ proc col {name k} {
 proc finger {name j} {
     global geo
     return [expr {$geo($name,x) + ($j + 0.5 - $geo($name,nf) / 2.0) * $geo($name,pitch)}]
-}
-
-proc ring_left {name} {
-    global geo
-    return [expr {$geo($name,x) - $geo($name,ring_x)}]
-}
-
-proc ring_right {name} {
-    global geo
-    return [expr {$geo($name,x) + $geo($name,ring_x)}]
-}
-
-# Outer edge of the ring on the gate side and on the tie side
-proc ring_gate {name} {
-    global geo
-    return [expr {$geo($name,y) + $geo($name,side) * $geo($name,ring_y)}]
-}
-
-proc ring_tie {name} {
-    global geo
-    return [expr {$geo($name,y) - $geo($name,side) * $geo($name,ring_y)}]
 }
 
 # Contact the columns of one parity (0 even, 1 odd) at height y with a metal 2 strap
@@ -167,7 +145,6 @@ proc gate {name y {x ""}} {
     set right [expr {[finger $name [expr {$nf - 1}]] + $half}]
     rect m1 $left [expr {$pad - 0.115}] $right [expr {$pad + 0.115}]
     if {$x eq ""} {set x $geo($name,x)}
-    set stub_left [expr {min($x - 0.13, max($left, $x - 0.13))}]
     rect m1 [expr {$x - 0.13}] $pad [expr {$x + 0.13}] $y
     if {$x - 0.13 < $left || $x + 0.13 > $right} {
         rect m1 [expr {min($x - 0.13, $left)}] [expr {$pad - 0.115}] [expr {max($x + 0.13, $right)}] [expr {$pad + 0.115}]

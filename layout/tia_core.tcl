@@ -1,55 +1,6 @@
 # TIA core layout
 
-# Snap to the 5 nm grid
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-# Paint a rectangle, corners in microns
-proc rect {layer x0 y0 x1 y1} {
-    set left [grid [expr {min($x0, $x1)}]]
-    set right [grid [expr {max($x0, $x1)}]]
-    set bottom [grid [expr {min($y0, $y1)}]]
-    set top [grid [expr {max($y0, $y1)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# Centre vias on (x, y) with their metal surround
-proc via1 {x y {height 0.26}} {
-    set half [expr {$height / 2.0}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - $half - 0.03}] [expr {$x + 0.13}] [expr {$y + $half + 0.03}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - $half - 0.03}] [expr {$x + 0.13}] [expr {$y + $half + 0.03}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
-}
-
-proc via2 {x y {height 0.28}} {
-    set half [expr {$height / 2.0}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - $half - 0.05}] [expr {$x + 0.14}] [expr {$y + $half + 0.05}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - $half - 0.05}] [expr {$x + 0.2}] [expr {$y + $half + 0.05}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - $half}] [expr {$x + 0.14}] [expr {$y + $half}]
-}
-
-proc via3 {x y {height 0.32}} {
-    set half [expr {$height / 2.0}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - $half - 0.05}] [expr {$x + 0.2}] [expr {$y + $half + 0.05}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - $half - 0.05}] [expr {$x + 0.2}] [expr {$y + $half + 0.05}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - $half}] [expr {$x + 0.16}] [expr {$y + $half}]
-}
-
-# Run a metal 3 riser between two metal 2 landings
-proc riser {x y0 y1} {
-    rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    via2 $x $y0
-    via2 $x $y1
-}
-
-# Land metal 3 on metal 1, with via1 beside via2
-proc landing {x y} {
-    via1 [expr {$x - 0.35}] $y
-    rect m2 [expr {$x - 0.48}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
-    via2 $x $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Stack vias from metal 1 up to metal 3 or 4, each 0.6 um above the last
 proc stack {x y top} {
@@ -62,16 +13,6 @@ proc stack {x y top} {
     }
 }
 
-# Place a generator cell by the centre of its guard ring
-proc place {name x y} {
-    select cell $name
-    set area [box values]
-    set width [expr {[lindex $area 2] - [lindex $area 0]}]
-    set height [expr {[lindex $area 3] - [lindex $area 1]}]
-    move to [grid [expr {$x - $width / 2.0}]]um [grid [expr {$y - $height / 2.0}]]um
-    select clear
-}
-
 proc nfet {name x y w l nf args} {
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf $nf {*}$args
     place $name $x $y
@@ -79,18 +20,6 @@ proc nfet {name x y w l nf args} {
 
 proc pfet {name x y w l nf args} {
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf $nf {*}$args
-    place $name $x $y
-}
-
-# Place a resistor by its lower ring edge
-proc resistor {name x bottom w l} {
-    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-    magic::gencell $generator $name w $w l $l
-    place $name $x [expr {$bottom + $l / 2.0 + 2.73}]
-}
-
-proc capacitor {name x y side} {
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
     place $name $x $y
 }
 
@@ -589,11 +518,6 @@ landing $x_spine [expr {$y_stage - 4.63}]
 riser $x_spine 1.0 [expr {$y_stage - 4.63}]
 
 # Label the ports on metal
-proc port_label {name layer x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    label $name c $layer
-    port make
-}
 port_label vdd m2 [expr {$x_centre - 8.0}] $y_vdd [expr {$x_centre - 6.0}] [expr {$y_vdd + 2.0}]
 port_label vss m2 1.0 0.0 3.0 2.0
 port_label inp m2 [expr {$pair_left - 1.0}] [expr {$y_pair + 6.05}] [expr {$pair_left - 0.4}] [expr {$y_pair + 6.45}]

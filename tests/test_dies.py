@@ -34,8 +34,28 @@ def test_record_keeps_both_labels_and_finds_the_die_that_moved(tmp_path, monkeyp
     assert "# ss_cold: largest move 3.000 mV on die 7, 1 of 40 dies moved more than 1 mV" in text
 
 
+def write_dies(base, figures):
+    for die in range(1, dies.DIES + 1):
+        folder = base / f"ss_cold_sample_{die}"
+        folder.mkdir()
+        (folder / "post.log").write_text(figures(die))
+
+
+def test_each_die_reads_its_own_figures(tmp_path):
+    write_dies(tmp_path, lambda die: f"cal_time_us = 9.6\nresidual_signed_mv = {-die / 10}\n")
+    rows = dies.run_corner("ss_cold", str(tmp_path))
+    assert rows[3] == [-0.3, 9.6]
+    assert rows[dies.DIES] == [-dies.DIES / 10, 9.6]
+
+
 def test_a_die_with_no_figures_fails(tmp_path):
+    write_dies(tmp_path, lambda die: "cal_time_us = 9.6\n" + ("" if die == 5 else "residual_signed_mv = 1\n"))
+    with pytest.raises(SystemExit):
+        dies.run_corner("ss_cold", str(tmp_path))
+
+
+def test_a_missing_die_fails(tmp_path):
     (tmp_path / "ss_cold_sample_1").mkdir()
-    (tmp_path / "ss_cold_sample_1" / "post.log").write_text("cal_time_us = 9.6\n")
+    (tmp_path / "ss_cold_sample_1" / "post.log").write_text("cal_time_us = 9.6\nresidual_signed_mv = 1\n")
     with pytest.raises(SystemExit):
         dies.run_corner("ss_cold", str(tmp_path))

@@ -107,13 +107,8 @@ trim with no input current left at most 3.14 mV (ss_cold sample 10) and the
 DC search at most 1.49 mV. The model's bandwidth was within 0.19 to 1.84 %
 of the transistors'. The goal offset_cover_mv read 98.2 mV.
 
-| Block row | Limit | Worst | Where |
-|---|---|---|---|
-| postamp_gain | at least 12.5 V/V | 13.4 | ss_hot |
-| idac6_dnl | within 0.5 LSB | -0.047 | ff_cold |
-| comparator_delay | at most 3 ns | 2.59 | ss_cold |
-| bias_accuracy | at most 5 % | 2.60 | ss_cold |
-| tia_core_phase_margin | at least 45 deg | 69.5 | ss_hot |
+The five block rows (postamp_gain, idac6_dnl, comparator_delay,
+bias_accuracy and tia_core_phase_margin) close the same table.
 
 Each drawn block passed DRC with no error in the kit's KLayout deck and in
 Magic's full rules, matched its schematic in LVS and passed its LEF check.
@@ -134,8 +129,8 @@ caught in the same run:
 
 `results/die_residuals.txt` (`make dies`) holds the residual of each of the
 40 fixed-seed dies at ss_cold and ss_hot with the blocks as schematics
-(before, simulated by `make dies`) and drawn (after, read from the `make
-signoff` run's trim_mismatch folders by `benches/dies.py --run`). A cell edit
+(before, simulated by `benches/dies.py` on its own) and drawn (after, read
+from the `make signoff` run's trim_mismatch folders by `make dies`). A cell edit
 renumbers the devices after it, so a die before and after is not the same
 silicon. 23 of the 40 dies at ss_cold and 15 at ss_hot moved by more than
 1 mV, most of all die 10 at ss_cold, from -1.37 to 3.14 mV.
@@ -222,7 +217,7 @@ model and runs the detect bench at the typical corner.
 | `make model` | the channel model, `build/model/pukari_channel.osdi`, by OpenVAF |
 | `make flow` | the calibration logic through the stock OpenROAD flow, in `build/flow` |
 | `make record` | the 200-sample residual record at ss_cold and ss_hot, into `results/residual_offset.txt` and `doc/residual_offset.png` (outside CI) |
-| `make dies LABEL=after` | the residual of each of the 40 fixed-seed dies at ss_cold and ss_hot, into `results/die_residuals.txt` under the label (outside CI) |
+| `make dies LABEL=after` | the residual of each of the 40 fixed-seed dies at ss_cold and ss_hot, read from the last `make signoff` run into `results/die_residuals.txt` under the label (outside CI) |
 | `make plots` | the datasheet's curves and tables in `doc/`, from the last `make signoff` and `make record` |
 | `make crossings` | each block's shortest bench and the channel's ac and noise at the corner crossings, into `results/crossings.txt` (outside CI) |
 | `make signoff` | the layout and extractions, then `signoff run` on each configuration in `signoff/` |
