@@ -77,9 +77,12 @@ def write_config(channel, limits_path, corners):
              f"name = {toml_value('crossings')}"]
     if "vars" in channel:
         lines += toml_table("[vars]", channel["vars"])
+    # Leave out the merged extractions: the block benches probe internal nets by their
+    # schematic names, which signoff's own extraction keeps and the merged netlists do not.
     for section in ("library", "spice"):
         if section in channel:
-            lines += toml_table(f"[{section}]", channel[section])
+            table = {key: value for key, value in channel[section].items() if key != "extracted"}
+            lines += toml_table(f"[{section}]", table)
     for cell in channel.get("cell", []):
         lines += toml_table("[[cell]]", cell)
 

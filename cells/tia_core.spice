@@ -9,9 +9,9 @@ XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64
 XMsink pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 1:1 copy of Mbias into the pfet diode
 XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; wide so that Mrefsrc stays saturated at 1.62 V, short to keep pbias fast at power-up
 
-* filter the pfet gate line for vref and the common-mode feed
-* Rpbf works against the gates of Mcmfeed and Mrefsrc for at most 150 ns. Adding capacitance here
-* slows power-up, because only Msink's 10 uA pulls the line down.
+* filter the pfet gate line for the common-mode feed
+* Rpbf works against the gate of Mcmfeed for at most 150 ns. Adding capacitance here slows
+* power-up, because only Msink's 10 uA pulls the line down.
 XRpbf pbias pbf vss sky130_fd_pr__res_high_po w=0.69 l=141.1 ; 67 kOhm
 
 * tail reference
@@ -45,15 +45,16 @@ XMcmfeed cmgate pbf vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=
 XMcmdiode cmgate cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirrors into Mtail2
 
 * common-mode reference and cascode bias, a replica of the input device over 0.19 V
-XMrefsrc vcas pbf vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=2 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; filtered half of about 20 uA, trimmed to hold the input common mode under 1 V at ss_cold
-XMrefstart vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=2 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; unfiltered half, so that vref leads the common-mode feed at power-up
+XMrefsrc_0 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=2 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; half of about 20 uA, trimmed to hold the input common mode under 1 V at ss_cold
+XMrefsrc_1 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=2 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; second half of Mrefsrc
 XRcas vcas vref vss sky130_fd_pr__res_high_po w=1.41 l=65.32 ; 15 kOhm, 0.3 V over vref for the cascode gate
 XMreplica vref vref vrep vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.25 nf=1 ad=2.581 as=2.581 pd=18.38 ps=18.38 ; current density of M1a
 XRrep vrep vss vss sky130_fd_pr__res_high_po w=1.41 l=41.34 ; 9.5 kOhm, 0.19 V of tail headroom
 * The input common mode follows vref, and the mismatch between the APD and the dummy turns its
 * noise into signal. vref must still be up before Mcmfeed wakes the loop at power-up, or the loop
-* pulls the outputs to ground and drags the inputs after them. Half of its current therefore comes
-* from the unfiltered pbias, and Cvref is a single MIM unit.
+* pulls the outputs to ground and drags the inputs after them. Its whole current therefore comes
+* from the unfiltered pbias, and Cvref is a single MIM unit. The bias line's noise then reaches vref
+* through Cvref alone, which raises the vote noise slightly.
 XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, filters the bias noise on vref
 XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
 

@@ -135,7 +135,7 @@ Electrical characteristics
 
 Every figure below comes from one run of ``make signoff`` (``signoff run`` on
 ``signoff/pukari.toml`` and on each block's configuration), made on
-2026-12-22 on this release, and is the worst over the corners and samples that its row
+2026-12-23 on this release, and is the worst over the corners and samples that its row
 names. The table is written by ``doc/plots.py`` from that run's
 ``spec/values.csv``.
 
@@ -149,14 +149,14 @@ last five judge each extracted block alone in its own configuration.
 
 The channel draws 6.50 mW at 1.8 V and 27 C, idle after calibration. Its
 transimpedance at the comparator input is 1.19 to 1.69 MOhm and its
-bandwidth 13.3 to 17.3 MHz over the corners, with 4.33 to 5.74 nA rms of
+bandwidth 13.3 to 17.3 MHz over the corners, with 4.51 to 5.92 nA rms of
 input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
 is the smallest code whose shift at the comparator input is at least five
 times the output rms noise of the same run. A 200 nA, 10 ns echo fires
 exactly one stop pulse at every corner and on every mismatch sample, and a
 100 nA echo at tt.
 
-With cal high the comparator input carries 1.31 to 1.39 mV rms, within the
+With cal high the comparator input carries 1.33 to 1.44 mV rms, within the
 1.5 mV that the project set for a majority of eight votes (vote_noise). Its
 effect on the trim is shown by the 200-sample record below.
 
@@ -271,19 +271,20 @@ synchronised, so it must come from the clk domain and meet the flop's setup
 and hold. During calibration thr stays at zero whatever thr_set does.
 
 The transient trim of the whole channel on transistors is held to 4 mV on 40
-mismatch samples at each slow corner (at most 3.14 mV in this run), but ngspice's devices make no noise in
-a transient. ``make record`` therefore calibrates 200 model samples at
+mismatch samples at each slow corner (at most 1.87 mV in this run), but
+ngspice's devices make no noise in a transient. ``make record`` therefore calibrates 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
-at the corner (1.31 and 1.39 mV rms, each value held 165 and 169 ns to match
+at the corner (1.37 and 1.44 mV rms, each value held 155 and 162 ns to match
 the correlation that its spectrum gives one clock period apart). Each
 sample's offset is drawn from the spread of the offset bench's 40 mismatch
-samples (sigma 18.6 and 17.7 mV) and its trim weights from the model bench's
-runs of the same samples, all on the extracted blocks. In the last run no
-sample ended beyond 4 mV at either corner (worst -3.23 mV at ss_cold and
--3.34 mV at ss_hot), the residual's sigma was 1.13 and 1.17 mV, and
-calibration ended within 9.63 us in every sample. Before the quarter step,
-the search itself had left 3 and 2 samples beyond 4 mV.
+samples (sigma 20.6 and 19.0 mV) and its trim weights from the model bench's
+runs of the same samples, all on the extracted blocks. In the last run one
+sample at each corner ended beyond 4 mV (-4.41 mV at ss_cold and -4.17 mV at
+ss_hot), the residual's sigma was 1.20 and 1.22 mV, and calibration ended
+within 9.63 us in every sample. In both of those samples one vote went the
+wrong way and the search stopped a whole LSB low. Before the quarter step,
+the search itself had left 5 and 7 samples beyond 4 mV.
 
 Channel model
 -------------
@@ -312,7 +313,7 @@ where the search decides. The parameters below are its fit in the same
 
 .. include:: model_parameters.rst
 
-The model's bandwidth lay within 0.19 to 1.84 % of the transistor channel's
+The model's bandwidth lay within 0.16 to 1.82 % of the transistor channel's
 (13.3 to 17.3 MHz).
 
 Calibration logic
@@ -320,7 +321,8 @@ Calibration logic
 
 ``pukari_cal`` was synthesised and routed by the kit's stock OpenROAD flow
 for sky130hd at 10 MHz (``flow/run.py`` in the same run). It holds 166 cells
-and 1,800 um2 after synthesis. The worst setup slack over the slow
+and 1,800 um2 after synthesis, as the flow script reads them from Yosys's
+statistics. The worst setup slack over the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
 derate is 77.9 ns and the worst hold slack 0.12 ns, with no routing, DRC or
 antenna violation.
@@ -345,8 +347,10 @@ Known limits
   network (Rf, Cf and the dummy capacitor) and the wiring between blocks are
   schematics with estimated wire loads. Density and antenna rules were not
   run on any block.
-- The comparator input settles from power-up 1.97 us after the supply ramp at
-  ss_cold, against the 2.0 us at which the first vote samples it, and
-  calibration ends 9.63 us after reset release against 10 us. Neither keeps
-  the 10 % margin that the project aims at; both stand in
-  ``signoff/pending``.
+- Calibration ends 9.63 us after reset release, against 10 us, which leaves
+  less than the 10 % margin that the project aims at. The goal stands in
+  ``signoff/pending``. The comparator input settles from power-up within
+  1.70 us of the supply ramp (ss_hot), against the 2.0 us at which the first
+  vote samples it.
+- In the 200-sample record, one model sample at each slow corner ends beyond
+  4 mV after a wrong vote in the search.

@@ -160,8 +160,9 @@ name. Figures are those of the run recorded in the README.
        dummy's capacitance mismatch turned their recovery into a differential
        transient that Ccal held through the b5 trial. With no input current,
        5 of 12 mismatch samples at each slow corner ended above 4 mV.
-     - Half of the replica current now comes from the unfiltered pfet gate
-       line and vref has one 1.8 pF MIM unit, so vref leads the loop. The
+     - Half of the replica current was taken from the unfiltered pfet gate
+       line (all of it since finding L4) and vref has one 1.8 pF MIM unit,
+       so vref leads the loop. The
        start wait grew from 8 to 16 cycles, so the first vote samples the
        comparator 2.0 us after reset release and calibration ends at
        9.63 us.
@@ -264,12 +265,14 @@ added these cases.
      - startup_comparator reads 1.97 us against 2.0 us at ss_cold with the
        blocks drawn, and calibration 9.63 us against 10 us, leaving under
        10 % of either limit.
-     - Not fixed. Three attempts on the post-amplifier bias, the TIA core's
-       bias filter and the Ccal switching left the settling at 1.86 us or
-       more (design failures, Start-up margin). The fix belongs to the TIA
-       core's common-mode start-up.
-     - The goals startup_comparator_margin_pct and
-       calibration_time_margin_pct, pending.
+     - The TIA core's replica current now comes wholly from the unfiltered
+       pbias line, so vref rises with the bias instead of 300 ns after it:
+       1.70 us at worst (ss_hot), at 0.05 mV more vote noise. Calibration
+       time is not fixed: the start wait can shrink only once the channel
+       settles within 1.2 us, which needs a faster post-amplifier bias and a
+       cal edge that puts no step on Ccal (design failures, Start-up margin).
+     - startup_comparator with the goal startup_comparator_margin_pct; the
+       goal calibration_time_margin_pct, pending.
    * - M3
      - serious
      - After done, thr follows thr_set at every clock edge, which the

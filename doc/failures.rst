@@ -352,10 +352,69 @@ says otherwise.
 
 A switch across Rs during the start wait would bypass Ccal's time constant,
 but it sits at about 1.0 V, where a transmission gate of 10 um devices
-measured 30 kOhm at ss_cold and 1.62 V. None of the three was kept. The
-margins stand in ``signoff/pending`` as the goals
-startup_comparator_margin_pct and calibration_time_margin_pct. The fix is at
-the TIA core's common-mode start-up, which is a change to the drawn core.
+measured 30 kOhm at ss_cold and 1.62 V. None of the three was kept.
+
+With all five blocks drawn, ``startup`` read 1.97 us at ss_cold and 1.90 us
+at ss_hot. Probing that run showed the order of events. At the slow corners
+the TIA core's bias forms only in the last tenth of the ramp, because two
+pfet gate drops must fit under the supply. vref, half of whose current came
+through the pbf filter, was still at 0.1 V when the ramp ended and took
+another 300 ns to rise. The common-mode loop woke first, pulled the TIA
+outputs to 0.2 V and moved the inputs by 0.1 to 0.2 V. At the cap corners the
+dummy's MIM is 0.38 pF off the bench's 3.5 pF, so that movement left a
+differential transient, and Ccal held it.
+
+The fix feeds the whole replica current (Mrefsrc_0 and Mrefsrc_1) from the
+unfiltered pbias line, and Rpbf now filters only the common-mode feed. The
+first cut tried the same feed and dropped it for its vote noise (Calibration
+votes during power-up, attempt 2). The vote filters added to the
+post-amplifier since then leave room for it. On the extracted blocks
+(``signoff sim``, ``startup`` and ``noise`` at each corner),
+startup_comparator reads 1.35, 1.68, 1.70 and 1.27 us at tt, ss_cold, ss_hot
+and ff_cold, which keeps 15 % of the 2.0 us limit. The price is vote noise,
+1.39 to 1.44 mV at ss_hot, and input noise, 5.74 to 5.92 nA at ff_cold. In
+the 200-sample record (``make record``) one model sample at each slow corner
+then ended beyond 4 mV after a wrong vote, against none before.
+
+Other variants of the core traded start-up against vote noise in the same way
+(``startup`` and ``noise`` at both slow corners, extracted blocks):
+
+- Cvref removed or cut to 0.45 pF, Cvcas removed and Rpbf at 6.7 kOhm:
+  1.58 to 1.70 us, but 1.46 to 1.48 mV of vote noise at ss_hot.
+- The new feed with Cvref at 2.7 or 3.6 pF: 1.40 to 1.42 mV, but 1.81 to
+  1.98 us.
+- The new feed with Rpbf at 22 kOhm: 1.92 and 1.93 us, because the
+  common-mode loop then wakes sooner.
+- A source follower that charges vref to about 0.65 V during the ramp and
+  turns itself off once vref is up (three small devices, schematic core):
+  0.06 us sooner, because the loop still wakes while the inputs stand above
+  vref. It was not kept.
+
+calibration_time still keeps only 3.7 % of its limit. A tenth of the limit
+needs the start wait cut from 16 to 9 cycles, so the channel would have to
+settle within about 1.2 us of the ramp's end. A fourth attempt looked at what
+holds the settling at 1.7 us, with the fixed core and the extracted blocks at
+ss_cold (``startup`` deck with the drive of cal or the code changed, and
+more nodes saved):
+
+- With cal held low throughout, so that Ccal takes no part, the comparator
+  input still settles 1.56 us after the ramp. The post-amplifier's stage-2
+  sources come up only about 0.9 us after the ramp, because their 20 pF gate
+  line charges from 20 uA.
+- Raising cal 175, 375 or 575 ns later than the logic does gave 1.70, 1.83
+  and 2.01 us, against 1.73 us with the logic's timing in the same runs. The Ccal bottom plates float up with the inputs
+  while cal is low, so cal's edge steps both stage-1 inputs down by about
+  0.9 V, and their recovery through Rs and Ccal (150 to 190 ns) takes about a
+  microsecond.
+- Raising cal from reset, so that Ccal charges with the ramp and cal makes
+  no step, gave 1.82 us. The dummy's extra 0.38 pF then returns its charge
+  through Rf while Ccal is connected, and Ccal holds the differential kick.
+- Holding the start-wait code at 32 instead of zero gave 1.70 us.
+
+Reaching 1.2 us would need both a faster post-amplifier bias and a cal edge
+with no step on Ccal, which in turn needs Ccal charged to the stage-1 common
+mode before the TIA's wake-up without being connected through it. The goal
+calibration_time_margin_pct stays in ``signoff/pending`` with its best figure.
 
 Bandwidth after drawing
 -----------------------
@@ -391,3 +450,13 @@ Metal 5 contacts without a cut
 LVS found the n columns of Ccal unconnected to fin_n. The via4 squares were
 drawn at the 0.8 um cut size, but Magic's via4 type includes its surround
 and is at least 1.18 um wide, so no cut was written. They are now 1.18 um.
+
+Crossings on the merged netlists
+--------------------------------
+
+The first ``make crossings`` after drawing stopped at ``postamp_ac``. The
+block bench reads the tail and source nodes by their schematic names, and
+the merged extractions that the channel rows simulate name only the ports
+and a few labelled nets. ``benches/crossings.py`` now leaves the merged
+netlists out and lets signoff extract each block itself, which keeps the
+schematic's net names. The whole run then took about 2 minutes.

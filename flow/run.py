@@ -141,6 +141,30 @@ def parse_klayout_drc(text):
     return len(items.findall("item"))
 
 
+def parse_synth_stat(text):
+    """Cell count and cell area (um2) after synthesis, from Yosys's synth_stat.txt.
+
+    The area is the sum of the per-type lines under the cells line, whose counts must
+    add up to it.
+    """
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.split()[-1:] == ["cells"]]
+    if len(heads) != 1:
+        raise FlowError(f"synthesis report: {len(heads)} cells lines, not one")
+    head = heads[0]
+    cells = count(lines[head].split()[0], "synthesis report, cells line")
+    listed = area = 0
+    for index in range(head + 1, len(lines)):
+        words = lines[index].split()
+        if len(words) != 3 or not words[2].startswith("sky130_"):
+            break
+        listed += count(words[0], f"synthesis report line {index + 1}")
+        area += number(words[1], f"synthesis report line {index + 1}")
+    if listed != cells:
+        raise FlowError(f"synthesis report: {cells} cells, but the types under it add up to {listed}")
+    return cells, area
+
+
 def figures(reports, logs):
     """Worst slacks and the violation count from the run's report and log folders.
 
@@ -217,6 +241,11 @@ def main():
         run_stage(stage, command, work, environment)
     tail = Path(PLATFORM) / DESIGN / "base"
     setup, hold, parts = figures(work / "reports" / tail, work / "logs" / tail)
+    stat = work / "reports" / tail / "synth_stat.txt"
+    if not stat.is_file():
+        raise FlowError(f"missing {stat}")
+    cells, area = parse_synth_stat(stat.read_text(errors="replace"))
+    print(f"flow: {cells} cells, {area:.0f} um2 after synthesis", flush=True)
     print("flow: " + ", ".join(f"{name} {value}" for name, value in parts.items())
           + f"; {time.monotonic() - start:.0f} s in all", flush=True)
     print(f"setup_slack_ns = {setup:.4f}")

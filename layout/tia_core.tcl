@@ -325,7 +325,7 @@ rect m2 [expr {$x_centre + 18.0}] [expr {$y_cascode + 5.4}] [expr {$x_vcas + 0.2
 # either, so they stand 0.3 um apart.
 set y_pfet 86.2
 set x 72.0
-foreach {name w nf} {Mcmfeed 8 16 Mrefsrc 7.7 2 Mrefstart 7.7 2 Mpdiode 8 2 Mtfeed 8 8} {
+foreach {name w nf} {Mcmfeed 8 16 Mrefsrc_0 7.7 2 Mrefsrc_1 7.7 2 Mpdiode 8 2 Mtfeed 8 8} {
     set x_of($name) [expr {$x + [ring 2 $nf]}]
     set nf_of($name) $nf
     set x [expr {$x + 2 * [ring 2 $nf] + 0.3}]
@@ -350,7 +350,7 @@ proc pfet_edge {name k offset} {
     return [expr {[column $x_of($name) 2 $nf_of($name) $k] + $offset}]
 }
 set pfet_drains [list [expr {$x_cmgate - 0.2}] [pfet_edge Mcmfeed 15 0.3] \
-                      [pfet_edge Mrefsrc 1 -0.5] [pfet_edge Mrefstart 1 0.5] \
+                      [pfet_edge Mrefsrc_0 1 -0.5] [pfet_edge Mrefsrc_1 1 0.5] \
                       [pfet_edge Mpdiode 1 -0.5] [pfet_edge Mpdiode 1 0.5] \
                       [pfet_edge Mtfeed 1 -0.3] [pfet_edge Mtfeed 7 0.3]]
 foreach {left right} $pfet_drains {
@@ -358,8 +358,8 @@ foreach {left right} $pfet_drains {
 }
 
 # Join the gates on the pbf and pbias buses, Mpdiode as the diode
-rect m1 [pfet_edge Mcmfeed 0 0.165] [expr {$y_pfet - 5.3}] [pfet_edge Mrefsrc 2 -0.165] [expr {$y_pfet - 4.7}]
-rect m1 [pfet_edge Mrefstart 0 0.165] [expr {$y_pfet - 5.3}] [pfet_edge Mtfeed 8 -0.165] [expr {$y_pfet - 4.7}]
+rect m1 [pfet_edge Mcmfeed 0 0.165] [expr {$y_pfet - 5.3}] [pfet_edge Mcmfeed 16 -0.165] [expr {$y_pfet - 4.7}]
+rect m1 [pfet_edge Mrefsrc_0 0 0.165] [expr {$y_pfet - 5.3}] [pfet_edge Mtfeed 8 -0.165] [expr {$y_pfet - 4.7}]
 rect m2 [pfet_edge Mpdiode 1 -0.5] [expr {$y_pfet - 5.2}] [pfet_edge Mpdiode 1 0.5] [expr {$y_pfet - 3.3}]
 via1 $x_of(Mpdiode) [expr {$y_pfet - 5.0}]
 
@@ -374,7 +374,7 @@ clockwise 90
 place Rpbf $x_filter $y_filter
 
 # Bring pbf from its left end and pbias from its right end down to the buses
-set x_pbf 111.0
+set x_pbf 108.0
 set x_pbias 149.2
 landing [expr {$x_filter - $filter_end + 0.15}] $y_filter
 rect m3 [expr {$x_filter - $filter_end - 0.05}] [expr {$y_filter - 0.2}] [expr {$x_pbf + 0.2}] [expr {$y_filter + 0.2}]

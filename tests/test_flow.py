@@ -126,3 +126,21 @@ def test_garbled_klayout_report_fails():
         flow.parse_klayout_drc(text[:len(text) // 2])
     with pytest.raises(flow.FlowError, match="no report database"):
         flow.parse_klayout_drc("<report-database><categories/></report-database>")
+
+
+def test_synthesis_statistics_known_answer():
+    cells, area = flow.parse_synth_stat(case("flow_synth_stat.txt"))
+    assert cells == 12
+    assert area == pytest.approx(225.216)
+
+
+def test_garbled_synthesis_statistics_fail():
+    text = case("flow_synth_stat.txt")
+    with pytest.raises(flow.FlowError, match="add up to 11"):
+        flow.parse_synth_stat(text.replace("        3   15.014", "        2   15.014"))
+    with pytest.raises(flow.FlowError, match="0 cells lines"):
+        flow.parse_synth_stat(text.replace("2.3E+02 cells", "2.3E+02 cell"))
+    with pytest.raises(flow.FlowError, match="no count"):
+        flow.parse_synth_stat(text.replace("       12  2.3E+02", "       1x  2.3E+02"))
+    with pytest.raises(flow.FlowError, match="no number"):
+        flow.parse_synth_stat(text.replace("200.192 ", "200,192 "))

@@ -88,11 +88,11 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 
 ## Results
 
-These figures come from the run of `make signoff` made on 2026-12-22 on the
+These figures come from the run of `make signoff` made on 2026-12-23 on the
 cells, layout, model, logic and benches of this release. It ran `signoff
 run` on the six configurations in `signoff/`. The channel's verdict was
 `SIGNOFF OPEN`: all 28 rows were met and the three planted faults of the
-channel were caught, and the two start-up margin goals below stand in
+channel were caught, and the calibration time margin goal below stands in
 `signoff/pending`. Each drawn block's verdict was `SIGNOFF PASS`. The table
 of every row, with its worst value, corner and source, is
 `doc/results_table.rst` in the datasheet, written from that run by `make
@@ -100,12 +100,13 @@ plots`.
 
 Every channel row simulates all five blocks extracted (capacitance only).
 Over tt, ss_cold, ss_hot and ff_cold the transimpedance was 1193 to
-1688 kOhm, the bandwidth 13.3 to 17.3 MHz, the input-referred noise 4.33 to
-5.74 nA rms, the vote noise with cal high 1.31 to 1.39 mV and the power
-6.50 mW at tt. Over 40 mismatch samples at each slow corner the transient
-trim with no input current left at most 3.14 mV (ss_cold sample 10) and the
-DC search at most 1.49 mV. The model's bandwidth was within 0.19 to 1.84 %
-of the transistors'. The goal offset_cover_mv read 98.2 mV.
+1688 kOhm, the bandwidth 13.3 to 17.3 MHz, the input-referred noise 4.51 to
+5.92 nA rms, the vote noise with cal high 1.33 to 1.44 mV and the power
+6.50 mW at tt. The comparator input settled from power-up within 1.70 us of
+the supply ramp (ss_hot). Over 40 mismatch samples at each slow corner the
+transient trim with no input current left at most 1.87 mV (ss_cold sample
+30) and the DC search at most 2.11 mV. The model's bandwidth was within 0.16
+to 1.82 % of the transistors'. The goal offset_cover_mv read 103.3 mV.
 
 The five block rows (postamp_gain, idac6_dnl, comparator_delay,
 bias_accuracy and tia_core_phase_margin) close the same table.
@@ -132,15 +133,21 @@ caught in the same run:
 (before, simulated by `benches/dies.py` on its own) and drawn (after, read
 from the `make signoff` run's trim_mismatch folders by `make dies`). A cell edit
 renumbers the devices after it, so a die before and after is not the same
-silicon. 23 of the 40 dies at ss_cold and 15 at ss_hot moved by more than
-1 mV, most of all die 10 at ss_cold, from -1.37 to 3.14 mV.
+silicon. 19 of the 40 dies at ss_cold and 18 at ss_hot moved by more than
+1 mV, most of all die 15 at ss_hot, from -1.33 to 1.71 mV, and die 21 at
+ss_cold, from 1.94 to -0.92 mV.
 
 The 200-sample residual record (`make record`, `results/residual_offset.txt`),
 run on this release with the model fitted to the extracted blocks,
 calibrated 200 model samples at each slow corner with vote noise sized from
-the noise bench. No sample ended beyond 4 mV at either corner (worst
--3.23 mV at ss_cold and -3.34 mV at ss_hot), and the search alone, before
-the quarter step, left 3 at ss_cold and 2 at ss_hot beyond it.
+the noise bench (1.37 and 1.44 mV rms). One sample at each corner ended
+beyond 4 mV (worst -4.41 mV at ss_cold and -4.17 mV at ss_hot), and the
+search alone, before the quarter step, left 5 at ss_cold and 7 at ss_hot
+beyond it. In each of the two, one vote of the search went the wrong way
+and the search stopped a whole LSB low (-5.82 and -5.58 mV before the
+quarter step). The record of the previous core, with 1.31 and 1.39 mV of
+vote noise and offsets from the dies as they were numbered then, had none
+beyond 4 mV.
 
 ## Sign-off
 
@@ -259,25 +266,28 @@ ngspice's devices are silent in transient, that noise is an estimate from
 The crossings are slow and cold (ss, 1.62 V, -40 C), fast and hot at low
 supply (ff, 1.62 V, 85 C), typical transistors with resistors and capacitors
 both high and both low, and slow transistors at 85 C with low passives. The
-last run of `make crossings`, made before the other blocks were drawn and
-with the extracted TIA core, met the
-transimpedance, bandwidth and noise rows at every one of them, and the vote
-noise stayed at or below 1.45 mV, highest at typical transistors with high
-passives. The smallest
-transimpedance, 1034 kOhm, came at the slow, hot, low-passive crossing
-(`results/crossings.txt`).
+last run of `make crossings`, made on this release with all five blocks
+drawn and extracted by signoff itself (the merged netlists drop the internal
+net names that the block benches probe), met the transimpedance, bandwidth
+and noise rows at every one of them. The smallest transimpedance, 1033 kOhm,
+came at the slow, hot, low-passive crossing, and the vote noise stayed at or
+below 1.49 mV, highest at typical transistors with high passives. The stretch
+row noise_stretch, which CI judges at tt alone, was missed at two crossings:
+6.19 nA at typical transistors with low passives and 6.15 nA at slow
+transistors, 85 C and low passives, against its 6 nA. The binding noise row
+(10 nA) holds there (`results/crossings.txt`).
 
 ## Pending
 
 Every row that is not met, and every part of the specification not yet
 built, stands in `signoff/pending`, which CI prints. In this release it holds
-the two start-up margin goals of `signoff/pukari.toml`. The comparator input
-settles from power-up 1.97 us after the supply ramp at ss_cold, against the
-first vote at 2.0 us (1.3 % to spare), and calibration ends 9.63 us after
-reset release (3.7 % to spare), where the project aims at 10 % on both. Both
-limits are met. Three attempts on the post-amplifier's bias, the TIA core's
-bias filter and the switching of Ccal are recorded in `doc/failures.rst`
-(Start-up margin); the fix belongs to the TIA core's common-mode start-up.
+one goal of `signoff/pukari.toml`: calibration ends 9.63 us after reset
+release, 3.7 % inside its 10 us limit, where the project aims at 10 %. The
+limit itself is met. Only the start wait can shrink, and it can shrink only
+once the channel settles within about 1.2 us of the supply ramp, against
+1.70 us at ss_hot now. Four attempts are recorded in `doc/failures.rst`
+(Start-up margin). The other start-up goal, a tenth of the 2.0 us
+startup_comparator limit, is met with 15 % to spare.
 
 The design review of the plan, of the first cut and of the drawn blocks, with the run that covers
 each finding, is in `doc/design_review.rst`, and the failures met while
