@@ -141,6 +141,12 @@ def parse_klayout_drc(text):
     return len(items.findall("item"))
 
 
+def read(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    return path.read_text(errors="replace")
+
+
 def parse_synth_stat(text):
     """Cell count and cell area (um2) after synthesis, from Yosys's synth_stat.txt.
 
@@ -172,11 +178,6 @@ def figures(reports, logs):
     count), the nets that fail the antenna check after routing, the KLayout DRC items of the
     flow's make drc, and the final report's slew, fanout, capacitance, setup and hold counts.
     """
-    def read(path):
-        if not path.is_file():
-            raise FlowError(f"missing {path}")
-        return path.read_text(errors="replace")
-
     setup, hold = parse_corners(read(reports / "6_corners.rpt"))
     drc = parse_route_drc(read(reports / "5_route_drc.rpt"))
     logged, antenna = parse_route_log(read(logs / "5_2_route.log"))
@@ -241,10 +242,7 @@ def main():
         run_stage(stage, command, work, environment)
     tail = Path(PLATFORM) / DESIGN / "base"
     setup, hold, parts = figures(work / "reports" / tail, work / "logs" / tail)
-    stat = work / "reports" / tail / "synth_stat.txt"
-    if not stat.is_file():
-        raise FlowError(f"missing {stat}")
-    cells, area = parse_synth_stat(stat.read_text(errors="replace"))
+    cells, area = parse_synth_stat(read(work / "reports" / tail / "synth_stat.txt"))
     print(f"flow: {cells} cells, {area:.0f} um2 after synthesis", flush=True)
     print("flow: " + ", ".join(f"{name} {value}" for name, value in parts.items())
           + f"; {time.monotonic() - start:.0f} s in all", flush=True)
