@@ -2,8 +2,8 @@
 
 * Before including, a deck sets i_echo, t_echo, i_dark, i_ramp, t_ramp_start
 * and drives the code nodes l_trim0 to l_trim5, l_half, l_quarter, l_thr0 to
-* l_thr5 and l_cal. The DC values of the supply and reference serve the operating-point
-* and noise runs, and the PWL ramps serve the transient.
+* l_thr5, l_cal and l_bypass. The DC values of the supply and reference serve
+* the operating-point and noise runs, and the PWL ramps serve the transient.
 .param t_supply=1u
 
 * supply ramp and reference current
@@ -21,7 +21,7 @@ Cpad in 0 1.8p
 * channel
 .include $ROOT/cells/tia.spice
 .include $ROOT/cells/pukari.spice
-Xdut vdd 0 in iref cal trim0 trim1 trim2 trim3 trim4 trim5 half quarter
+Xdut vdd 0 in iref cal bypass trim0 trim1 trim2 trim3 trim4 trim5 half quarter
 + thr0 thr1 thr2 thr3 thr4 thr5 stop pukari
 Cstop stop 0 20f
 
@@ -41,6 +41,7 @@ Vf_thr3 f_thr3 l_thr3 0
 Vf_thr4 f_thr4 l_thr4 0
 Vf_thr5 f_thr5 l_thr5 0
 Vf_cal f_cal l_cal 0
+Vf_bypass f_bypass l_bypass 0
 Rd_trim0 f_trim0 trim0 1k
 Rd_trim1 f_trim1 trim1 1k
 Rd_trim2 f_trim2 trim2 1k
@@ -56,3 +57,4 @@ Rd_thr3 f_thr3 thr3 1k
 Rd_thr4 f_thr4 thr4 1k
 Rd_thr5 f_thr5 thr5 1k
 Rd_cal f_cal cal 1k
+Rd_bypass f_bypass bypass 1k

@@ -17,7 +17,8 @@ CORNERS = ["ss_cold", "ss_hot"]
 DIES = record.TRANSISTOR_SAMPLES
 RESULTS = os.path.join(ROOT, "results", "die_residuals.txt")
 HEADER = "# Written by benches/dies.py (make dies); do not edit."
-FIGURES = ["residual_signed_mv", "cal_time_us"]
+FIGURES = ["residual_signed_mv", "cal_time_us", "msb_drift_mv"]
+MISSING = "-"
 
 
 def fail(message):
@@ -59,7 +60,10 @@ def read_results():
                 notes[words[2].rstrip(":")] = line[len("# label "):].rstrip("\n")
             elif words and not line.startswith("#") and words[0] != "label":
                 label, corner, die = words[0], words[1], int(words[2])
-                columns.setdefault(label, {})[(corner, die)] = [float(words[3]), float(words[4])]
+                # a label recorded before a figure existed shows it as MISSING
+                values = [None if word == MISSING else float(word) for word in words[3:]]
+                values += [None] * (len(FIGURES) - len(values))
+                columns.setdefault(label, {})[(corner, die)] = values
     return columns, notes
 
 
@@ -72,10 +76,13 @@ def write_results(columns, notes):
         handle.write("# of the devices after it, so a die before and after a netlist change is not the same silicon.\n")
         for label in labels:
             handle.write(f"# label {notes[label]}\n")
-        handle.write("label corner die residual_mv cal_time_us\n")
+        handle.write("# msb_drift_mv is the change of the comparator input from the fifth vote of the b5\n")
+        handle.write(f"# trial to its last; {MISSING} where a label was recorded before the figure existed.\n")
+        handle.write("label corner die residual_mv cal_time_us msb_drift_mv\n")
         for label in labels:
-            for (corner, die), (residual, cal_time) in sorted(columns[label].items()):
-                handle.write(f"{label} {corner} {die} {residual:.3f} {cal_time:.3f}\n")
+            for (corner, die), values in sorted(columns[label].items()):
+                text = " ".join(MISSING if value is None else f"{value:.3f}" for value in values)
+                handle.write(f"{label} {corner} {die} {text}\n")
 
         # compare the labels die by die
         if len(labels) == 2:
@@ -108,7 +115,8 @@ def main(argv=None):
         for die, values in run_corner(corner, options.run).items():
             columns[options.label][(corner, die)] = values
         worst = max(abs(columns[options.label][(corner, die)][0]) for die in range(1, DIES + 1))
-        print(f"dies: {corner}: worst residual {worst:.3f} mV", flush=True)
+        drift = max(columns[options.label][(corner, die)][2] for die in range(1, DIES + 1))
+        print(f"dies: {corner}: worst residual {worst:.3f} mV, largest b5 drift {drift:.3f} mV", flush=True)
     drawn = ", ".join(blocks) if blocks else "none"
     source = f"read from {options.run}" if options.run else "simulated by make dies"
     notes[options.label] = f"{options.label}: extracted blocks {drawn}; the rest schematic; {source}"

@@ -28,7 +28,7 @@ NOISE_WIDTH = 40e-9
 
 # pukari_cal timing and vote parameters
 RESET_STAGES = 2
-WAIT_CYCLES = 16
+WAIT_CYCLES = 9
 SETTLE_CYCLES = 1
 SYNC_STAGES = 2
 VOTES = 8
@@ -81,11 +81,12 @@ CAL = "v(l_cal)"
 DONE = "v(done)"
 LIMIT = "v(at_limit)"
 QUARTER = "v(l_quarter)"
-OUTPUTS = TRIM + [HALF] + THR + [CAL, DONE, LIMIT, QUARTER]
+BYPASS = "v(l_bypass)"
+OUTPUTS = TRIM + [HALF] + THR + [CAL, DONE, LIMIT, QUARTER, BYPASS]
 
 # the reset test's output bits and phases
 RESET_BITS = ([f"trim[{bit}]" for bit in range(6)] + ["half"] + [f"thr[{bit}]" for bit in range(6)]
-              + ["cal", "done", "at_limit", "quarter"])
+              + ["cal", "done", "at_limit", "quarter", "bypass"])
 RESET_PHASES = ["during_reset", "after_release"]
 
 
@@ -240,8 +241,8 @@ def cases():
              thr_set=0b001100, reset_pulse=(5.0e-6, 5.3e-6)),
         Case("threshold_load", "offset -50 mV, thr_set steps to 110010 at 3 us", offset=-50e-3,
              thr_set=0b110010, thr_step=3e-6),
-        Case("threshold_live", "offset +45 mV, thr_set steps to 011011 at 10.8 us, after done",
-             offset=45e-3, thr_set=0b011011, thr_step=10.8e-6),
+        Case("threshold_live", "offset +45 mV, thr_set steps to 011011 at 10.0 us, after done",
+             offset=45e-3, thr_set=0b011011, thr_step=10.0e-6),
         Case("majority_votes", "offset +45 mV, noise at the votes", offset=45e-3, thr_set=0b011110,
              vote_noise=True),
         Case("start_wait_40", "offset -90 mV, WAIT_CYCLES = 40", offset=-90e-3, thr_set=0b100110,
@@ -479,6 +480,13 @@ def judge(case, waves):
     wrong = [k for k in cycles if k >= 0 and waves.level(CAL, sample(k)) != (RESET_STAGES <= k < edge - 1)]
     checks.append(("cal_window", not wrong,
                    f"cal wrong in {len(wrong)} cycles, expected high from edge {RESET_STAGES} to {edge - 2}"))
+
+    # check bypass through the start wait: from IDLE to the edge that sets trim5
+    first_trial = first_trial_edge(case.wait)
+    wrong = [k for k in cycles if k >= 0 and waves.level(BYPASS, sample(k)) != (RESET_STAGES <= k < first_trial)]
+    checks.append(("bypass_window", not wrong,
+                   f"bypass wrong in {len(wrong)} cycles, expected high from edge {RESET_STAGES} "
+                   f"to {first_trial - 1}"))
 
     # check that the quarter unit centres the result once the search has ended
     wrong = [k for k in cycles if k >= 0 and waves.level(QUARTER, sample(k)) != (k >= edge - 1)]

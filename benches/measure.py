@@ -161,7 +161,26 @@ def trim(data, vdd, supply_us, ramp_us, reach_mv=None):
         "cal_time_us": (finished - supply_us * 1e-6) * 1e6,
         "residual_mv": abs(residual) * 1e3,
         "residual_signed_mv": residual * 1e3,
+        "msb_drift_mv": msb_drift(time, drive, finished) * 1e3,
     }
+
+
+def msb_drift(time, drive, finished):
+    """Change of the comparator input from the fifth vote of the b5 trial to its last.
+
+    A trial is decided by the fifth of its eight votes, so this is what start-up
+    settling still moves at the decision. The votes' clock edges are counted back
+    from the edge that raises done, by the logic bench's timing of pukari_cal.
+    """
+    # imported here, because the logic bench imports this module
+    import logic
+
+    cycles = logic.TRIALS * logic.trial_cycles() + 1 - (logic.SETTLE_CYCLES + 1)
+    fifth = finished - (cycles - (logic.MAJORITY - 1)) * logic.PERIOD
+    last = finished - (cycles - (logic.VOTES - 1)) * logic.PERIOD
+    if fifth <= time[0]:
+        raise MeasureError("the run starts after the first trial's votes")
+    return abs(value_at(time, drive, last) - value_at(time, drive, fifth))
 
 
 def power(data, vdd, window_us):

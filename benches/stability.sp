@@ -38,7 +38,7 @@ Cwoutn outn vss 10f
 * Load the outputs with the post-amplifier, calibration switch open
 Ipost vdd ibpost 10u
 Rcal cal vss 1k
-Xpost vdd vss outp outn postp postn midp midn cal ibpost postamp
+Xpost vdd vss outp outn postp postn midp midn cal 0 ibpost postamp
 
 .control
 set num_threads=1

@@ -1,13 +1,16 @@
 Pukari startup: channel settling after the supply ramp
 
-* The code and cal follow the logic through its start wait: code zero, and
-* cal raised on the third clock edge after reset release (225 ns after the
-* end of the ramp). A fixed code keeps the trials' own steps out of the run.
+* The code, cal and bypass follow the logic through its start wait: code
+* zero, cal and bypass raised on the third clock edge after reset release
+* (225 ns after the end of the ramp), and bypass dropped where the first
+* trial begins, on the twelfth edge (1125 ns). The code stays at zero, which
+* keeps the trials' own steps out of the run.
 .param i_echo=0 t_echo=30u i_dark=0 i_ramp=0 t_ramp_start=30u
 .param t_cal={t_supply+225n}
+.param t_open={t_supply+1125n}
 .include $ROOT/benches/channel_core.inc
 
-* code and cal drive
+* code, cal and bypass drive
 Vl_trim0 l_trim0 0 0
 Vl_trim1 l_trim1 0 0
 Vl_trim2 l_trim2 0 0
@@ -23,6 +26,7 @@ Vl_thr3 l_thr3 0 0
 Vl_thr4 l_thr4 0 0
 Vl_thr5 l_thr5 0 0
 Vl_cal l_cal 0 DC 0 PWL(0 0 {t_cal} 0 {t_cal+1n} {vdd})
+Vl_bypass l_bypass 0 DC 0 PWL(0 0 {t_cal} 0 {t_cal+1n} {vdd} {t_open} {vdd} {t_open+1n} 0)
 
 .control
 set num_threads=1

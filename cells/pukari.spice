@@ -1,6 +1,6 @@
 * Pukari receiver channel
 
-.subckt pukari vdd vss in iref cal trim0 trim1 trim2 trim3 trim4 trim5 half quarter
+.subckt pukari vdd vss in iref cal bypass trim0 trim1 trim2 trim3 trim4 trim5 half quarter
 + thr0 thr1 thr2 thr3 thr4 thr5 stop
 
 * bias tree
@@ -8,7 +8,7 @@ Xbias vdd vss iref ib_tia ib_post ib_trim ib_thr ib_cmp bias
 
 * front end
 Xtia vdd vss in tia_p tia_n ib_tia tia
-Xpost vdd vss tia_p tia_n cmp_p cmp_n mid_p mid_n cal ib_post postamp
+Xpost vdd vss tia_p tia_n cmp_p cmp_n mid_p mid_n cal bypass ib_post postamp
 
 * offset trim, raising the code raises cmp_p - cmp_n
 Xtrim vdd vss trim0 trim1 trim2 trim3 trim4 trim5 half quarter mid_n mid_p ib_trim idac6

@@ -21,7 +21,7 @@ calibration logic is synthesisable SystemVerilog and is routed for sky130hd.
 
                  tia                  postamp                       comparator
     APD + pad -> in --[tia_core]-- tia_p/n --[Rs, Ccal]--[stage 1]-- mid_p/n --[stage 2]-- cmp_p/n --[ ]-- stop
-                 dummy (3.5 pF MIM)              ^ cal            ^                    ^             |
+                 dummy (3.5 pF MIM)              ^ cal, bypass    ^                    ^             |
                                                  |         idac6 (trim)         idac6 (threshold)    |
                                                  |     trim[5:0], half, quarter     thr[5:0]         |
     iref -> bias -> every block                  +------------ pukari_cal <--------------------------+
@@ -49,6 +49,10 @@ Pins
    * - cal
      - input
      - calibration band limit, from pukari_cal
+   * - bypass
+     - input
+     - shorts the post-amplifier's input resistors through the start wait,
+       from pukari_cal
    * - trim0 to trim5, half, quarter
      - input
      - trim DAC code, from pukari_cal
@@ -89,6 +93,10 @@ Pins
    * - cal
      - output
      - high during the search
+   * - bypass
+     - output
+     - high through the start wait, from the cycle that raises cal to the
+       cycle that sets trim5
    * - done
      - output
      - high once calibration has ended
@@ -149,7 +157,7 @@ last five judge each extracted block alone in its own configuration.
 
 The channel draws 6.50 mW at 1.8 V and 27 C, idle after calibration. Its
 transimpedance at the comparator input is 1.19 to 1.69 MOhm and its
-bandwidth 13.3 to 17.3 MHz over the corners, with 4.51 to 5.92 nA rms of
+bandwidth 13.3 to 17.3 MHz over the corners, with 4.50 to 5.92 nA rms of
 input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
 is the smallest code whose shift at the comparator input is at least five
 times the output rms noise of the same run. A 200 nA, 10 ns echo fires
@@ -210,7 +218,9 @@ five-finger units with dummies. The post-amplifier's two pairs are ABBA
 between dummy cells, Ccal is 20 MIM units of 27 um a side for each input in
 one array whose columns run ABBA ABBA, with the cal switches under the array
 beside the bottom-plate buses, and stage 1's and stage 2's resistors are each
-mirrored about their degeneration resistor. The DAC's 155 units of 2 um by
+mirrored about their degeneration resistor. The two native bypass devices
+sit side by side beside the stage-1 resistors and reach the tops of Rs on
+metal 4. The DAC's 155 units of 2 um by
 8 um (86 for the reference, 63 for the bits, two in series for the half unit
 and four in series for the quarter unit) sit in one point-symmetric array of
 16 by 10 with a ring of dummy units, and the switches and bit drivers lie
@@ -226,8 +236,8 @@ reference diode in the middle.
 .. figure:: postamp_layout.png
 
    Post-amplifier (``layout/postamp.tcl``): the Ccal array below, tails,
-   pairs and the pfet sources above it, resistors at the top and the vote
-   filters at the right.
+   pairs and the pfet sources above it, resistors at the top with the two Rs
+   bypass devices beside them, and the vote filters at the right.
 
 .. figure:: idac6_layout.png
 
@@ -250,16 +260,20 @@ Start-up calibration
 After reset release the logic raises cal, which switches Ccal in ahead of
 post-amplifier stage 1 and narrows the channel to about 1 MHz, switches
 capacitors onto stage 1's loads and stage 2's outputs that narrow the
-post-amplifier's own noise to about 15 MHz, and waits 16
-cycles for the channel to settle from power-up. It then tries b5 down to b0
-and last the half unit. Each trial sets its bit, waits one settling cycle and
+post-amplifier's own noise to about 15 MHz, and waits 9 cycles for the
+channel to settle from power-up. Through the wait it also holds bypass high,
+which shorts each Rs with a native nfet, so that Ccal follows the TIA's
+power-up directly instead of through its 150 to 190 ns filter and holds
+none of it when the search begins; bypass drops when the first trial sets
+b5, two cycles before that trial's first vote. The logic then tries b5 down
+to b0 and last the half unit. Each trial sets its bit, waits one settling cycle and
 counts eight synchronised comparator decisions after the synchroniser's two
 cycles of latency. A bit is kept when five or more of the eight still show
 stop low, the side it has at code zero. The search leaves the comparator
 input between minus half an LSB and zero, so the logic then raises the
 quarter unit, which centres the residual on zero. It drops cal and loads the
-threshold from thr_set, and done rises 97 cycles after reset release
-(9.63 us with a clock whose first edge comes 25 ns after release). at_limit
+threshold from thr_set, and done rises 90 cycles after reset release
+(8.93 us with a clock whose first edge comes 25 ns after release). at_limit
 rises with done when the search ended at code 0 with half low or at code 63
 with half high, which tells you that the offset may lie beyond the trim
 range.
@@ -271,20 +285,22 @@ synchronised, so it must come from the clk domain and meet the flop's setup
 and hold. During calibration thr stays at zero whatever thr_set does.
 
 The transient trim of the whole channel on transistors is held to 4 mV on 40
-mismatch samples at each slow corner (at most 1.87 mV in this run), but
+mismatch samples at each slow corner (at most 1.62 mV in this run), but
 ngspice's devices make no noise in a transient. ``make record`` therefore calibrates 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
 at the corner (1.37 and 1.44 mV rms, each value held 155 and 162 ns to match
 the correlation that its spectrum gives one clock period apart). Each
 sample's offset is drawn from the spread of the offset bench's 40 mismatch
-samples (sigma 20.6 and 19.0 mV) and its trim weights from the model bench's
-runs of the same samples, all on the extracted blocks. In the last run one
-sample at each corner ended beyond 4 mV (-4.41 mV at ss_cold and -4.17 mV at
-ss_hot), the residual's sigma was 1.20 and 1.22 mV, and calibration ended
-within 9.63 us in every sample. In both of those samples one vote went the
-wrong way and the search stopped a whole LSB low. Before the quarter step,
-the search itself had left 5 and 7 samples beyond 4 mV.
+samples (sigma 21.1 and 20.0 mV) and its trim weights from the model bench's
+runs of the same samples, all on the extracted blocks. In the last run no
+sample ended beyond 4 mV (worst -3.23 mV at ss_cold and 3.56 mV at ss_hot),
+the residual's sigma was 1.18 and 1.15 mV, and calibration ended within
+8.93 us in every sample. Before the quarter step, the search itself had
+left 3 and 4 samples beyond 4 mV. The model starts settled, so the record
+holds no start-up drift; on the 40 transistor dies at each slow corner the
+comparator input moves by at most 0.08 mV from the fifth MSB vote to the
+last (msb_drift_mv in ``results/die_residuals.txt``).
 
 Channel model
 -------------
@@ -313,26 +329,28 @@ where the search decides. The parameters below are its fit in the same
 
 .. include:: model_parameters.rst
 
-The model's bandwidth lay within 0.16 to 1.82 % of the transistor channel's
+The model's bandwidth lay within 0.16 to 1.81 % of the transistor channel's
 (13.3 to 17.3 MHz).
 
 Calibration logic
 -----------------
 
 ``pukari_cal`` was synthesised and routed by the kit's stock OpenROAD flow
-for sky130hd at 10 MHz (``flow/run.py`` in the same run). It holds 166 cells
-and 1,800 um2 after synthesis, as the flow script reads them from Yosys's
+for sky130hd at 10 MHz (``flow/run.py`` in the same run). It holds 172 cells
+and 1,798 um2 after synthesis, as the flow script reads them from Yosys's
 statistics. The worst setup slack over the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
-derate is 77.9 ns and the worst hold slack 0.12 ns, with no routing, DRC or
+derate is 77.9 ns and the worst hold slack 0.14 ns, with no routing, DRC or
 antenna violation.
 
-The logic bench ran 102 checks around the model, all passed: offsets of each
-sign, a DC input current, an offset halfway between two codes, offsets beyond
-each end of the range (at_limit rises), a second reset during calibration,
-a thr_set step during calibration and one after done, which thr must follow
-at the next edge, comparator noise that leaves every trial
-at its majority boundary, and a start wait of 40 cycles. The reset test in
+The logic bench ran 111 checks, all passed, in eleven cases around the model:
+offsets of each sign, a DC input current, an offset halfway between two
+codes, offsets beyond each end of the range (at_limit rises), a second reset
+during calibration, a thr_set step during calibration and one after done,
+which thr must follow at the next edge, comparator noise that leaves every
+trial at its majority boundary, and a start wait of 40 cycles. Every case
+checks that bypass is high from the cycle that raises cal to the cycle that
+sets trim5 and low at every other edge. The reset test in
 Icarus found no unknown output bit during reset or after release.
 
 Known limits
@@ -347,10 +365,11 @@ Known limits
   network (Rf, Cf and the dummy capacitor) and the wiring between blocks are
   schematics with estimated wire loads. Density and antenna rules were not
   run on any block.
-- Calibration ends 9.63 us after reset release, against 10 us, which leaves
-  less than the 10 % margin that the project aims at. The goal stands in
-  ``signoff/pending``. The comparator input settles from power-up within
-  1.70 us of the supply ramp (ss_hot), against the 2.0 us at which the first
-  vote samples it.
-- In the 200-sample record, one model sample at each slow corner ends beyond
-  4 mV after a wrong vote in the search.
+- The channel model starts settled and has no Rs bypass, so the 200-sample
+  record holds no power-up transient. The transistor runs bound it: on the
+  40 dies at each slow corner the comparator input moves by at most 0.08 mV
+  from the fifth MSB vote to the last (msb_drift_mv in
+  ``results/die_residuals.txt``).
+- The 200-sample record is a sample, not a bound: with the draws of the
+  previous release it had one sample at each slow corner beyond 4 mV after
+  a wrong vote in the search.

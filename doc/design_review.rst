@@ -70,7 +70,8 @@ name. Figures are those of the run recorded in the README.
        reset at the end of the ramp.
      - ``trim`` (calibration_time). The fix was incomplete: see R3, which
        lengthened the start wait to 16 cycles and mended the TIA core's
-       start-up. ``trim_mismatch`` and ``startup`` now cover it.
+       start-up, and L4, which cut it to 9 cycles behind an Rs bypass.
+       ``trim_mismatch`` and ``startup`` now cover it.
    * - 6
      - serious
      - Post-amplifier gain from gm times a load falls to 0.60 to 0.66 MOhm of
@@ -165,7 +166,7 @@ name. Figures are those of the run recorded in the README.
        so vref leads the loop. The
        start wait grew from 8 to 16 cycles, so the first vote samples the
        comparator 2.0 us after reset release and calibration ends at
-       9.63 us.
+       9.63 us. Finding L4 later cut the wait to 9 cycles.
      - ``trim_mismatch`` (residual_offset_samples and
        calibration_time_samples, 40 samples at ss_cold and ss_hot),
        ``detect`` over the same samples (detect_samples) and ``startup``
@@ -204,11 +205,11 @@ name. Figures are those of the run recorded in the README.
        waited 2 cycles.
      - The counters are sized from the parameters ($clog2 of the longest
        count), and parameters that the counters or the vote cannot hold stop
-       the elaboration. The start wait is now 16 cycles.
+       the elaboration. The start wait was then 16 cycles and is now 9.
      - Verilator and Icarus both stopped at elaboration when given
        MAJORITY = 12 with eight votes. ``logic`` (logic_bench) times the
-       first trial and done to their clock edges with the start wait of 16
-       cycles and with a variant built for 40.
+       first trial and done to their clock edges with the design's start
+       wait and with a variant built for 40.
 
 Review of the drawn blocks
 --------------------------
@@ -266,13 +267,23 @@ added these cases.
        blocks drawn, and calibration 9.63 us against 10 us, leaving under
        10 % of either limit.
      - The TIA core's replica current now comes wholly from the unfiltered
-       pbias line, so vref rises with the bias instead of 300 ns after it:
-       1.70 us at worst (ss_hot), at 0.05 mV more vote noise. Calibration
-       time is not fixed: the start wait can shrink only once the channel
-       settles within 1.2 us, which needs a faster post-amplifier bias and a
-       cal edge that puts no step on Ccal (design failures, Start-up margin).
-     - startup_comparator with the goal startup_comparator_margin_pct; the
-       goal calibration_time_margin_pct, pending.
+       pbias line, so vref rises with the bias instead of 300 ns after it.
+       The rest of the settling was Ccal holding the TIA's power-up
+       transient through Rs Ccal (150 to 190 ns): a new logic output,
+       bypass, is high through the start wait and shorts each Rs with a
+       native nfet of about 1.2 kOhm, so that Ccal follows the TIA within
+       about 40 ns; that resistance also keeps the TIA damped with Ccal as
+       its load, where 0.25 kOhm let it ring. The start wait is cut from 16
+       to 9 cycles. The bypass opens two cycles before the first
+       vote. Calibration ends at 8.93 us and the comparator input settles
+       within 1.50 us (ss_hot); on the 40 dies at each slow corner the
+       comparator input moves by at most 0.08 mV from the fifth MSB vote to
+       the last (msb_drift_mv in the die record; design failures, Start-up
+       margin).
+     - startup_comparator with the goal startup_comparator_margin_pct,
+       calibration_time_samples with the goal calibration_time_margin_pct,
+       residual_offset_samples; ``logic`` (bypass_window in every case);
+       ``make dies`` (msb_drift_mv of each die).
    * - M3
      - serious
      - After done, thr follows thr_set at every clock edge, which the

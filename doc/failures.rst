@@ -413,8 +413,53 @@ more nodes saved):
 
 Reaching 1.2 us would need both a faster post-amplifier bias and a cal edge
 with no step on Ccal, which in turn needs Ccal charged to the stage-1 common
-mode before the TIA's wake-up without being connected through it. The goal
-calibration_time_margin_pct stays in ``signoff/pending`` with its best figure.
+mode before the TIA's wake-up without being connected through it.
+
+That figure was stricter than the search needs. What decides a trial is the
+fifth of its eight votes, since five must agree, and with a 9-cycle wait the
+first vote samples the comparator 13 cycles after reset release (1.33 us)
+and the fifth 1.73 us after it. A fifth attempt ran the 40 dies of
+``trim_mismatch`` at both slow corners (``signoff sim``, extracted blocks)
+with the start wait cut to 9 cycles and nothing else changed: calibration
+ended at 8.93 us and every die stayed within 4 mV, but at ss_hot die 19's
+MSB votes read 3.77, 2.27, 1.23, 0.53, 0.06, -0.25, -0.46 and -0.60 mV against
+a settled -0.85 mV. Five of them lay on the wrong side, so the search dropped
+b5 and the die ended at 3.14 mV instead of -0.27 mV. The drift at the fifth
+vote, about 0.9 mV, was still the TIA's power-up transient held in Ccal.
+
+The ``startup`` deck with code 32 from the start and more nodes saved, run
+with a schematic post-amplifier beside the other extracted blocks, showed
+that most of that drift was the fin difference decaying through Rs and Ccal.
+Shorting Rs through the start wait took it away, but the switch had to
+conduct at 1.62 V with both its sides near 1 V. A 1.8 V transmission gate
+measured 15 kOhm there at ss_cold (62 kOhm at 0.93 V) and cut the first
+vote's error at ss_cold only from 2.99 to 1.13 mV, with a 20 um pfet and an
+8 um nfet. A native nfet_03v3_nvt, whose threshold is near zero, measured
+0.25 kOhm at 10 by 0.5 um, and the first vote's error fell to 0.54 mV at
+ss_cold and 0.09 mV at ss_hot. At that size Ccal loaded the TIA outputs almost
+directly, and the TIA rang at about 5 MHz through the wait at the slow
+corners (34 mV falling to 6 mV over 0.25 us at ss_hot). At 2 by 0.5 um the
+gate measures 1.2 to 1.3 kOhm, Ccal follows the TIA with about 40 ns, the
+ringing is damped within one cycle, and the first vote's error stays at
+0.59 mV at ss_cold and 0.44 mV at ss_hot.
+
+The fix adds a logic output, bypass, high from the cycle that raises cal to
+the cycle that sets trim5, and one native nfet of 2 by 0.5 um across each
+Rs, gated by it, and cuts the start wait to 9 cycles. Calibration now ends
+at 8.93 us, 10.7 % inside the limit. In the ``make signoff`` run of
+2026-12-23 startup_comparator reads 1.32, 1.44, 1.50 and 1.26 us at tt,
+ss_cold, ss_hot and ff_cold. On the 40 dies at each slow corner the
+comparator input moves by at most 0.08 mV from the fifth MSB vote to the
+last (msb_drift_mv, which trim_mismatch now prints and ``make dies`` records
+in ``results/die_residuals.txt``), and the residual stays within 1.62 mV at
+ss_cold and 1.50 mV at ss_hot. The bandwidth at ss_hot reads 13.26 MHz,
+against 13.3 MHz before, and noise and vote noise moved by less than 0.01 nA
+and 0.01 mV. Adding the bypass devices shifted the mismatch draws, so these
+dies are not those of the runs above.
+With its gate at zero the native device conducts again where an input falls
+below about 0.4 V (1.2 MOhm at 0.4 V and 24 kOhm at 0.2 V, ff, 85 C), which
+happens only in overload while Ccal floats; overload_recovery stays below
+0.001 mV.
 
 Bandwidth after drawing
 -----------------------

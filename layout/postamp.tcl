@@ -264,6 +264,38 @@ rect m3 59.3 169.44 59.7 [expr {[dict get $tracks fin_n] + 0.24}]
 via2 59.5 [dict get $tracks fin_n]
 reach fin_n 59.5
 
+# Rs bypass: a native nfet a side in the free space right of the stage-1 resistors.
+# Each device's left column takes its input from the top of its Rs on metal 4, its
+# right column drops on metal 3 to its fin track, and its guard ring rises to the
+# vss rail above the resistors.
+puts "drawing the Rs bypass"
+set y_bypass 212.0
+set y_bypass_gate 217.5
+set y_bypass_in [expr {$y_bypass - 0.7}]
+set y_bypass_fin [expr {$y_bypass + 0.4}]
+foreach {name x rs y_input fin} {Mbypp 36.0 Rsp 233.0 fin_p Mbypn 45.0 Rsn 235.0 fin_n} {
+    mos $name nvt $x $y_bypass 2 0.5 1
+    gate $name $y_bypass_gate
+    strap $name 0 $y_bypass_in -2.2
+    set x_down [expr {$x - 2.6}]
+    set at [lsearch -exact $resistors $rs]
+    set x_input [lindex $resistors [expr {$at + 1}]]
+    set high [expr {$y_res + [lindex $resistors [expr {$at + 3}]] + 3.73}]
+    riser $x_input $high $y_input
+    via3 $x_input $y_input
+    rect m4 [expr {$x_input - 0.2}] [expr {$y_input - 0.21}] [expr {$x_down + 0.2}] [expr {$y_input + 0.21}]
+    via3 $x_down $y_input
+    riser $x_down $y_bypass_in $y_input
+    strap $name 1 $y_bypass_fin 2.2
+    riser [expr {$x + 2.2}] [dict get $tracks $fin] $y_bypass_fin
+    reach $fin [expr {$x + 2.2}]
+    set y_tie [expr {$y_bypass - 1.81}]
+    via1 [expr {$x + 0.8}] $y_tie
+    rect m2 [expr {$x + 0.67}] [expr {$y_tie - 0.16}] [expr {$x + 3.54}] [expr {$y_tie + 0.16}]
+    riser [expr {$x + 3.4}] $y_tie $y_vss_top
+}
+rect m2 35.87 [expr {$y_bypass_gate - 0.16}] 45.13 [expr {$y_bypass_gate + 0.16}]
+
 # Vote filters at the right edge, each switch beside its plate
 puts "drawing the vote filters"
 set x_cal 296.0
@@ -324,6 +356,7 @@ foreach net {fin_p fin_n} {
 port_label vdd m2 1.0 [expr {$y_vdd_top - 0.3}] 3.0 [expr {$y_vdd_top + 0.3}]
 port_label vss m1 1.0 [expr {$y_vss_low - 0.97}] 3.0 [expr {$y_vss_low - 0.17}]
 port_label cal m2 200.0 [expr {$y_cal - 0.16}] 201.0 [expr {$y_cal + 0.16}]
+port_label bypass m2 40.0 [expr {$y_bypass_gate - 0.16}] 41.0 [expr {$y_bypass_gate + 0.16}]
 port_label ibias m2 100.0 [expr {$y_ibias - 0.16}] 101.0 [expr {$y_ibias + 0.16}]
 foreach net {mid_p mid_n outp outn} {
     set y [dict get $tracks $net]

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module pukari_cal #(
-    parameter int WAIT_CYCLES = 16,
+    parameter int WAIT_CYCLES = 9,
     parameter int SETTLE_CYCLES = 1,
     parameter int SYNC_STAGES = 2,
     parameter int VOTES = 8,
@@ -20,6 +20,8 @@ module pukari_cal #(
     output logic       quarter,
     output logic [5:0] thr,
     output logic       cal,
+    // high through the start wait, while the post-amplifier bypasses its input resistors
+    output logic       bypass,
     output logic       done,
     output logic       at_limit
 );
@@ -87,12 +89,14 @@ module pukari_cal #(
             quarter <= 1'b0;
             thr <= '0;
             cal <= 1'b0;
+            bypass <= 1'b0;
             done <= 1'b0;
             at_limit <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     cal <= 1'b1;
+                    bypass <= 1'b1;
                     count <= '0;
                     state <= WAIT;
                 end
@@ -103,6 +107,9 @@ module pukari_cal #(
                         votes <= '0;
                         trial <= '0;
                         trim <= 6'b100000;
+                        // Ccal has followed the TIA through the bypass; its filter is back
+                        // two cycles before the first vote
+                        bypass <= 1'b0;
                         state <= TRIAL;
                     end else begin
                         count <= count + 1'b1;

@@ -5,10 +5,10 @@
 // vlnggen reorders ports, so the top has one input and one output vector; a
 // testbench can set the start wait through vlnggen's -G option
 module pukari_cal_cosim #(
-    parameter int WAIT_CYCLES = 16
+    parameter int WAIT_CYCLES = 9
 ) (
     input  wire [8:0]  din,
-    output wire [16:0] dout
+    output wire [17:0] dout
 );
 
     pukari_cal #(.WAIT_CYCLES(WAIT_CYCLES)) cal (
@@ -22,7 +22,8 @@ module pukari_cal_cosim #(
         .cal     (dout[13]),
         .done    (dout[14]),
         .at_limit(dout[15]),
-        .quarter (dout[16])
+        .quarter (dout[16]),
+        .bypass  (dout[17])
     );
 
 endmodule

@@ -40,3 +40,21 @@ def test_startup_bench_raises_cal_when_the_logic_does():
     assert "IDLE: begin\n                    cal <= 1'b1;" in logic, "IDLE no longer raises cal"
     delay, period = int(clock.group(1)), int(clock.group(2))
     assert int(rise.group(1)) == delay + 2 * period
+
+
+def test_startup_bench_drops_bypass_when_the_logic_does():
+    """The logic drops bypass where the first trial begins: the reset synchroniser, IDLE and the start wait."""
+    with open(os.path.join(ROOT, "benches/channel.inc")) as handle:
+        clock = re.search(r"^Vclk \S+ 0 PULSE\(0 \{vdd\} (\d+)n \S+ \S+ \S+ (\d+)n\)", handle.read(), re.M)
+    with open(os.path.join(ROOT, "benches/startup.sp")) as handle:
+        deck = handle.read()
+    opening = re.search(r"^\.param t_open=\{t_supply\+(\d+)n\}", deck, re.M)
+    with open(os.path.join(ROOT, "rtl/pukari_cal.sv")) as handle:
+        logic = handle.read()
+    wait = re.search(r"parameter int WAIT_CYCLES = (\d+),", logic)
+    assert clock and opening and wait, "clock, bypass edge or start wait not found"
+    assert "cal <= 1'b1;\n                    bypass <= 1'b1;" in logic, "IDLE no longer raises bypass with cal"
+    assert re.search(r"^Vl_bypass l_bypass 0 DC 0 PWL\(0 0 \{t_cal\} 0 \{t_cal\+1n\} \{vdd\} "
+                     r"\{t_open\} \{vdd\} \{t_open\+1n\} 0\)$", deck, re.M), "bypass drive not found"
+    delay, period = int(clock.group(1)), int(clock.group(2))
+    assert int(opening.group(1)) == delay + (2 + int(wait.group(1))) * period

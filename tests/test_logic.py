@@ -23,7 +23,7 @@ def case_named(name):
     return next(case for case in logic.cases() if case.name == name)
 
 
-def synthetic_run(case, path, reverse_trim=False, quarter_edge=0, thr_frozen=False):
+def synthetic_run(case, path, reverse_trim=False, quarter_edge=0, thr_frozen=False, bypass_edge=0):
     """Bridge outputs of an ideal logic for one case, switching 1 ns after each expected clock edge."""
     trim, half, trials = case.expected()
     release = case.releases()[-1]
@@ -47,6 +47,7 @@ def synthetic_run(case, path, reverse_trim=False, quarter_edge=0, thr_frozen=Fal
             "done": int(done),
             "at_limit": int(done and logic.at_limit(trim, half)),
             "quarter": int(edge >= finish + quarter_edge),
+            "bypass": int(logic.RESET_STAGES <= edge < first + bypass_edge),
         }
 
     def row(moment, values):
@@ -55,7 +56,7 @@ def synthetic_run(case, path, reverse_trim=False, quarter_edge=0, thr_frozen=Fal
             code = int(format(code, "06b")[::-1], 2)
         levels = [code >> bit & 1 for bit in range(6)] + [values["half"]]
         levels += [values["thr"] >> bit & 1 for bit in range(6)]
-        levels += [values["cal"], values["done"], values["at_limit"], values["quarter"]]
+        levels += [values["cal"], values["done"], values["at_limit"], values["quarter"], values["bypass"]]
         return [moment] + [VDD * level for level in levels]
 
     rows = [row(0.0, state(-100))]
@@ -137,6 +138,9 @@ def test_timing_follows_the_design():
     assert logic.edge_time(0.0, logic.done_edge(16)) == pytest.approx(9.625e-6)
     assert logic.vote_edges(16, 0) == list(range(20, 28))
     assert logic.vote_edges(16, 6) == list(range(86, 94))
+    assert logic.first_trial_edge(9) == 11
+    assert logic.done_edge(9) == 89
+    assert logic.edge_time(0.0, logic.done_edge(9)) == pytest.approx(8.925e-6)
 
 
 def test_noise_puts_each_trial_at_its_majority():
@@ -256,6 +260,13 @@ def test_late_quarter_unit_fails(tmp_path):
     case = case_named("offset_negative")
     waves = logic.read_waves(synthetic_run(case, tmp_path / "run.dat", quarter_edge=1))
     assert failed(logic.judge(case, waves)) == ["quarter"]
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_bypass_off_by_a_cycle_fails(tmp_path, shift):
+    case = case_named("offset_negative")
+    waves = logic.read_waves(synthetic_run(case, tmp_path / "run.dat", bypass_edge=shift))
+    assert failed(logic.judge(case, waves)) == ["bypass_window"]
 
 
 def test_run_of_another_case_fails_its_code(tmp_path):

@@ -132,6 +132,26 @@ def test_trim_takes_the_first_flip_in_either_direction(tmp_path):
     assert figures["residual_signed_mv"] == pytest.approx(1.0, abs=0.05)
 
 
+def test_trim_msb_drift_from_the_fifth_vote_to_the_last(tmp_path):
+    """With done at 9.8 us the b5 votes sample 76 to 69 cycles earlier, the fifth at 2.6 us."""
+    def drive(t):
+        settling = 5e-3 * math.exp(-(t - 2.0e-6) / 0.2e-6) if t > 2.0e-6 else 5e-3
+        return settling + max(0.0, t - 10.5e-6) * 7e3
+
+    times = grid(13e-6, 2e-9)
+    path = write(tmp_path / "trim.dat", NAMES, channel(times, 9.8e-6, [10.5e-6 + 0.002 / 7e3], drive))
+    figures = measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
+    expected = 5.0 * (math.exp(-3.0) - math.exp(-4.5))
+    assert figures["msb_drift_mv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_trim_msb_drift_needs_the_votes_in_the_run(tmp_path):
+    times = [5e-6 + t for t in grid(8e-6, 2e-9)]
+    path = write(tmp_path / "trim.dat", NAMES, channel(times, 9.8e-6, [10.6e-6]))
+    with pytest.raises(measure.MeasureError, match="votes"):
+        measure.trim(measure.read_wrdata(path), VDD, 1.0, 10.5)
+
+
 def test_trim_fails_when_stop_never_flips(tmp_path):
     times = grid(13e-6, 2e-9)
     path = write(tmp_path / "trim.dat", NAMES, channel(times, 9.8e-6, []))

@@ -12,7 +12,7 @@ rsrcp cm inp 100
 rsrcn cm inn 100
 rcal cal 0 1k
 
-xpost vdd 0 inp inn outp outn mid_p mid_n cal ibpost postamp
+xpost vdd 0 inp inn outp outn mid_p mid_n cal 0 ibpost postamp
 
 * load mid with the trim DAC, bits through 1 kOhm
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 th 0 mid_p mid_n ibtrim idac6

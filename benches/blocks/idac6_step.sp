@@ -15,7 +15,7 @@ rsrcn cm inn 100
 vcal cals 0 pwl(0 {vdd} 1050n {vdd} 1051n 0)
 rcal cals cal 1k
 
-xpost vdd 0 inp inn outp outn mid_p mid_n cal ibpost postamp
+xpost vdd 0 inp inn outp outn mid_p mid_n cal 0 ibpost postamp
 
 * step the trim DAC from code 31 to 32 at 300 ns and from 32 to 0 at 700 ns
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 th 0 mid_p mid_n ibtrim idac6

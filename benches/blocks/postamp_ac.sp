@@ -18,7 +18,7 @@ rcal calsrc cal 1k
 
 * feed the post-amplifier through an ammeter
 vpostamp vdd vddpost dc 0
-xpost vddpost 0 inp inn outp outn mid_p mid_n cal ibpost postamp
+xpost vddpost 0 inp inn outp outn mid_p mid_n cal 0 ibpost postamp
 
 * load mid with the trim DAC at code 32 and outp with the threshold DAC at code 0
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 th 0 mid_p mid_n ibtrim idac6

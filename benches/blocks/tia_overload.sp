@@ -16,7 +16,7 @@ Xtia vdd 0 in outp outn ib tia
 Vddpost vddpost 0 {vdd}
 Ipost vddpost ibpost 10u
 Rcal cal 0 1k
-Xpost vddpost 0 outp outn postp postn midp midn cal ibpost postamp
+Xpost vddpost 0 outp outn postp postn midp midn cal 0 ibpost postamp
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Xtia vdd 0 in outp outn ib tia
 * Load the outputs with the post-amplifier, calibration switch open
 Ipost vdd ibpost 10u
 Rcal cal 0 1k
-Xpost vdd 0 outp outn postp postn midp midn cal ibpost postamp
+Xpost vdd 0 outp outn postp postn midp midn cal 0 ibpost postamp
 
 .control
 set num_threads=1

@@ -19,6 +19,7 @@ module reset_tb;
     logic cal;
     logic done;
     logic at_limit;
+    logic bypass;
 
     pukari_cal dut (
         .clk     (clk),
@@ -31,17 +32,18 @@ module reset_tb;
         .thr     (thr),
         .cal     (cal),
         .done    (done),
-        .at_limit(at_limit)
+        .at_limit(at_limit),
+        .bypass  (bypass)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // list and count the output bits that are x or z
     task automatic report(input string phase);
-        logic [16:0] outputs;
-        string names [17];
+        logic [17:0] outputs;
+        string names [18];
         int unknown = 0;
-        outputs = {quarter, at_limit, done, cal, thr, half, trim};
+        outputs = {bypass, quarter, at_limit, done, cal, thr, half, trim};
         for (int bit_index = 0; bit_index < 6; bit_index++) begin
             names[bit_index] = $sformatf("trim[%0d]", bit_index);
             names[bit_index + 7] = $sformatf("thr[%0d]", bit_index);
@@ -51,7 +53,8 @@ module reset_tb;
         names[14] = "done";
         names[15] = "at_limit";
         names[16] = "quarter";
-        for (int bit_index = 0; bit_index < 17; bit_index++) begin
+        names[17] = "bypass";
+        for (int bit_index = 0; bit_index < 18; bit_index++) begin
             if ($isunknown(outputs[bit_index])) begin
                 $display("unknown %s %s", phase, names[bit_index]);
                 unknown++;

@@ -4,7 +4,7 @@ Pukari model fit: transistor channel from the input to the comparator
 .param i_echo=0 t_echo=30u i_dark=0 i_ramp=0 t_ramp_start=30u
 .include $DIR/channel_core.inc
 
-* mid-scale trim, cal and threshold low
+* mid-scale trim, cal, bypass and threshold low
 Vl_trim5 l_trim5 0 {vdd}
 Vl_trim4 l_trim4 0 0
 Vl_trim3 l_trim3 0 0
@@ -20,6 +20,7 @@ Vl_thr2 l_thr2 0 0
 Vl_thr1 l_thr1 0 0
 Vl_thr0 l_thr0 0 0
 Vl_cal l_cal 0 0
+Vl_bypass l_bypass 0 0
 
 .control
 set num_threads=1

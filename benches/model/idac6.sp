@@ -15,7 +15,7 @@ Rsrcp cm inp 100
 Rsrcn cm inn 100
 Rcal cal 0 1k
 
-Xpost vdd 0 inp inn cmp_p cmp_n mid_p mid_n cal ibpost postamp
+Xpost vdd 0 inp inn cmp_p cmp_n mid_p mid_n cal 0 ibpost postamp
 
 * trim DAC as wired in the channel, bits through 1 kOhm
 Xtrim vdd 0 t0 t1 t2 t3 t4 t5 th tq mid_n mid_p ibtrim idac6

@@ -21,7 +21,7 @@ Cw_tia_n inn 0 15f
 Vcal calsrc 0 dc 0
 Rcal calsrc cal 1k
 
-Xpost vdd 0 inp inn cmp_p cmp_n mid_p mid_n cal ibpost postamp
+Xpost vdd 0 inp inn cmp_p cmp_n mid_p mid_n cal 0 ibpost postamp
 Cw_mid_p mid_p 0 10f
 Cw_mid_n mid_n 0 10f
 Cw_cmp_p cmp_p 0 10f

@@ -19,7 +19,7 @@ Cw_tia_n tia_n 0 15f
 * load with the post-amplifier, cal low
 Ipost vdd ibpost 10u
 Rcal cal 0 1k
-Xpost vdd 0 tia_p tia_n cmp_p cmp_n mid_p mid_n cal ibpost postamp
+Xpost vdd 0 tia_p tia_n cmp_p cmp_n mid_p mid_n cal 0 ibpost postamp
 
 .control
 set num_threads=1

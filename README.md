@@ -8,7 +8,8 @@ input-referred noise below 10 nA rms. At every reset it trims its own offset
 with a successive-approximation search, down to a 1.62 V supply.
 
 The channel is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1, and the calibration logic is synthesisable
+res_high_po and cap_mim_m3_1, with two native nfet_03v3_nvt switches in the
+post-amplifier, and the calibration logic is synthesisable
 SystemVerilog. Every block is designed on transistors and simulated at the
 specification's corners. All five blocks are drawn by Magic scripts from the
 kit's device generators, and every channel row simulates their extracted
@@ -24,7 +25,7 @@ The datasheet is `doc/datasheet.rst`.
 ```
               tia                    postamp                        comparator
  APD + pad -> in --[tia_core]-- tia_p/n --[Rs, Ccal]--[stage 1]-- mid_p/n --[stage 2]-- cmp_p/n --[ ]-- stop
-              dummy (3.5 pF MIM)                ^ cal             ^                   ^           |
+              dummy (3.5 pF MIM)                ^ cal, bypass     ^                   ^           |
                                                 |          idac6 (trim)        idac6 (threshold)  |
                                                 |          trim[5:0], half      thr[5:0]          |
  iref -> bias -> every block                    +------------ pukari_cal <------------------------+
@@ -37,7 +38,9 @@ threshold. The trim DAC steers its current between the two stage-1 loads.
 While cal is high, Ccal narrows the path ahead of stage 1 to about 1 MHz and
 switched capacitors on stage 1's loads and stage 2's outputs narrow the
 post-amplifier's own noise to about 15 MHz, so that the comparator votes of
-the search see less noise. When the search ends,
+the search see less noise. Through the start wait before the search, bypass
+shorts Rs, so that Ccal charges with the TIA's power-up instead of holding it
+into the first vote. When the search ends,
 the trim DAC's quarter unit centres the residual offset on zero.
 
 ## Layout
@@ -54,7 +57,7 @@ those netlists. `make layout-picture` draws `doc/BLOCK_layout.png`.
 | Block | Script | Matching | Area (um2) |
 |---|---|---|---|
 | tia_core | layout/tia_core.tcl | input pair and cascodes ABBA in five-finger units with dummies, tail under the pair's centre | 14,237 |
-| postamp | layout/postamp.tcl | both pairs ABBA between dummies; Ccal 20 MIM units a side, columns ABBA ABBA, cal switches under the array; each stage's resistors mirrored about its Rdeg | 86,673 |
+| postamp | layout/postamp.tcl | both pairs ABBA between dummies; Ccal 20 MIM units a side, columns ABBA ABBA, cal switches under the array; each stage's resistors mirrored about its Rdeg; the two Rs bypass devices side by side beside Rs | 86,673 |
 | idac6 | layout/idac6.tcl | 155 units of 2 by 8 um in one point-symmetric 16 by 10 array with a dummy ring; half and quarter units as two and four units in series | 11,129 |
 | comparator | layout/comparator.tcl | first pair ABBA, the rest symmetric | 5,030 |
 | bias | layout/bias.tcl | reference and copy ABBA ABBA between dummies; each output on two rows, mirrored about the reference diode | 2,904 |
@@ -79,7 +82,7 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 | bias | cells/bias.spice, layout/bias.tcl | mirror tree from the 10 uA reference, one output a block; drawn |
 | tia_core | cells/tia_core.spice, layout/tia_core.tcl | cascoded NMOS input pair, second stage, input common-mode loop; drawn |
 | tia | cells/tia.spice | tia_core with Rf = 100 kOhm and Cf on each side, 3.5 pF dummy input |
-| postamp | cells/postamp.spice, layout/postamp.tcl | Rs with switched Ccal, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages; drawn |
+| postamp | cells/postamp.spice, layout/postamp.tcl | Rs with switched Ccal and a native-nfet bypass for the start wait, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages; drawn |
 | idac6 | cells/idac6.spice, layout/idac6.tcl | 6-bit binary current-steering DAC with a half unit and a quarter unit, used for trim and threshold; drawn |
 | comparator | cells/comparator.spice, layout/comparator.tcl | three resistively loaded stages, differential-to-CMOS stage, inverter; drawn |
 | pukari | cells/pukari.spice | the channel |
@@ -90,23 +93,25 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 
 These figures come from the run of `make signoff` made on 2026-12-23 on the
 cells, layout, model, logic and benches of this release. It ran `signoff
-run` on the six configurations in `signoff/`. The channel's verdict was
-`SIGNOFF OPEN`: all 28 rows were met and the three planted faults of the
-channel were caught, and the calibration time margin goal below stands in
-`signoff/pending`. Each drawn block's verdict was `SIGNOFF PASS`. The table
-of every row, with its worst value, corner and source, is
+run` on the six configurations in `signoff/`. Every verdict was
+`SIGNOFF PASS`: the channel met all 28 rows and its three goals and caught
+its three planted faults, and each drawn block met its row. The table of
+every row, with its worst value, corner and source, is
 `doc/results_table.rst` in the datasheet, written from that run by `make
 plots`.
 
 Every channel row simulates all five blocks extracted (capacitance only).
 Over tt, ss_cold, ss_hot and ff_cold the transimpedance was 1193 to
-1688 kOhm, the bandwidth 13.3 to 17.3 MHz, the input-referred noise 4.51 to
+1688 kOhm, the bandwidth 13.3 to 17.3 MHz, the input-referred noise 4.50 to
 5.92 nA rms, the vote noise with cal high 1.33 to 1.44 mV and the power
-6.50 mW at tt. The comparator input settled from power-up within 1.70 us of
-the supply ramp (ss_hot). Over 40 mismatch samples at each slow corner the
-transient trim with no input current left at most 1.87 mV (ss_cold sample
-30) and the DC search at most 2.11 mV. The model's bandwidth was within 0.16
-to 1.82 % of the transistors'. The goal offset_cover_mv read 103.3 mV.
+6.50 mW at tt. The comparator input settled from power-up within 1.50 us of
+the supply ramp (ss_hot), and calibration ended 8.93 us after reset release.
+Over 40 mismatch samples at each slow corner the transient trim with no
+input current left at most 1.62 mV (ss_cold sample 30) and the DC search at
+most 1.60 mV (ss_cold sample 23). The model's bandwidth was within 0.16 to
+1.81 % of the transistors'. The goals read 108.8 mV for offset_cover_mv,
+24.8 % for startup_comparator_margin_pct and 10.7 % for
+calibration_time_margin_pct.
 
 The five block rows (postamp_gain, idac6_dnl, comparator_delay,
 bias_accuracy and tia_core_phase_margin) close the same table.
@@ -131,23 +136,27 @@ caught in the same run:
 `results/die_residuals.txt` (`make dies`) holds the residual of each of the
 40 fixed-seed dies at ss_cold and ss_hot with the blocks as schematics
 (before, simulated by `benches/dies.py` on its own) and drawn (after, read
-from the `make signoff` run's trim_mismatch folders by `make dies`). A cell edit
-renumbers the devices after it, so a die before and after is not the same
-silicon. 19 of the 40 dies at ss_cold and 18 at ss_hot moved by more than
-1 mV, most of all die 15 at ss_hot, from -1.33 to 1.71 mV, and die 21 at
-ss_cold, from 1.94 to -0.92 mV.
+from the `make signoff` run's trim_mismatch folders by `make dies`), with the
+calibration time and, for the drawn blocks, msb_drift_mv: how far the
+comparator input still moved from the fifth vote of the b5 trial to its last,
+which is the start-up settling left at the decision. It was at most 0.08 mV
+at both corners. A cell edit renumbers the devices after it, so a die before
+and after is not the same silicon. 18 of the 40 dies at ss_cold and 16 at
+ss_hot moved by more than 1 mV, most of all die 5 at ss_cold, from -1.47 to
+1.51 mV, and die 1 at ss_hot, from 0.69 to -1.45 mV.
 
 The 200-sample residual record (`make record`, `results/residual_offset.txt`),
 run on this release with the model fitted to the extracted blocks,
 calibrated 200 model samples at each slow corner with vote noise sized from
-the noise bench (1.37 and 1.44 mV rms). One sample at each corner ended
-beyond 4 mV (worst -4.41 mV at ss_cold and -4.17 mV at ss_hot), and the
-search alone, before the quarter step, left 5 at ss_cold and 7 at ss_hot
-beyond it. In each of the two, one vote of the search went the wrong way
-and the search stopped a whole LSB low (-5.82 and -5.58 mV before the
-quarter step). The record of the previous core, with 1.31 and 1.39 mV of
-vote noise and offsets from the dies as they were numbered then, had none
-beyond 4 mV.
+the noise bench (1.37 and 1.44 mV rms). No sample ended beyond 4 mV (worst
+-3.23 mV at ss_cold and 3.56 mV at ss_hot, residual sigma 1.18 and
+1.15 mV), and calibration ended within 8.93 us in every sample. The search
+alone, before the quarter step, left 3 at ss_cold and 4 at ss_hot beyond
+4 mV. The record before the Rs bypass had one sample at each corner beyond
+4 mV after a wrong vote. The model has no start-up transient, so the change
+comes from the new draws: the offsets and trim weights are drawn from the
+40 dies, which the added devices renumbered, and the offsets' sigma moved
+from 20.6 and 19.0 mV to 21.1 and 20.0 mV.
 
 ## Sign-off
 
@@ -170,6 +179,7 @@ is signed off. While items stand in `signoff/pending`, the verdict is
 | in | input | APD current, positive into the pin |
 | iref | input | 10 uA reference current into the pin |
 | cal | input | calibration band limit, from pukari_cal |
+| bypass | input | high through the start wait, shorting the post-amplifier's input resistors, from pukari_cal |
 | trim0 to trim5, half | input | trim DAC code, from pukari_cal |
 | quarter | input | trim DAC quarter unit, raised by pukari_cal when the search ends |
 | thr0 to thr5 | input | threshold DAC code, from pukari_cal |
@@ -185,15 +195,20 @@ is signed off. While items stand in `signoff/pending`, the verdict is
 | quarter | output | quarter unit, raised when the search ends to centre the residual |
 | thr[5:0] | output | threshold DAC code, zero during calibration |
 | cal | output | high during the search |
+| bypass | output | high through the start wait, from the cycle that raises cal to the cycle that sets trim5 |
 | done | output | high once calibration has ended |
 | at_limit | output | rises with done when the search ended at code 0 with half low or at code 63 with half high, so the offset may lie beyond the trim range |
 
-Calibration takes 97 clock cycles after reset release: two for the reset
-synchroniser, one to raise cal, 16 of start wait, 11 for each of the seven
-trials (b5 to b0, then the half unit) and one to raise done. With the
-benches' clock, whose first edge comes 25 ns after reset release, done rises
-9.63 us after it. The start wait lets the channel settle from power-up before
-the first vote, which samples the comparator 20 cycles after reset release.
+Calibration takes 90 clock cycles after reset release: two for the reset
+synchroniser, one to raise cal and bypass, 9 of start wait, 11 for each of
+the seven trials (b5 to b0, then the half unit) and one to raise done. With
+the benches' clock, whose first edge comes 25 ns after reset release, done
+rises 8.93 us after it. The start wait lets the channel settle from power-up
+before the first vote, which samples the comparator 13 cycles after reset
+release. Through the wait, bypass shorts the post-amplifier's input
+resistors, so that Ccal follows the TIA's power-up directly instead of
+through its 150 to 190 ns filter; it drops when the first trial sets trim5,
+two cycles before that trial's first vote.
 Each trial sets its bit, waits one cycle, and counts the synchronised
 comparator over the next eight cycles after its two cycles of latency. The
 bit is kept when five or more of the eight votes show stop still low, the
@@ -235,8 +250,9 @@ The benches are plain ngspice decks in `benches/`. The whole-channel benches
 include `benches/channel.inc`, which ramps the supply over 1 us, releases
 reset at the end of the ramp and runs the logic beside the transistors
 through d_cosim. The startup bench includes only `benches/channel_core.inc`
-and drives code zero, with cal raised when the logic raises it, so that the
-settling after the ramp is seen without the trials' own steps. The detect and
+and drives code zero, with cal and bypass raised when the logic raises them
+and bypass dropped when the logic drops it, so that the settling after the
+ramp is seen without the trials' own steps. The detect and
 overload benches include `benches/threshold.inc`, which steps the threshold
 code up from an estimate to the smallest code whose shift is at least five
 times the run's own noise. The DC searches of the trim_search and offset
@@ -273,21 +289,18 @@ and noise rows at every one of them. The smallest transimpedance, 1033 kOhm,
 came at the slow, hot, low-passive crossing, and the vote noise stayed at or
 below 1.49 mV, highest at typical transistors with high passives. The stretch
 row noise_stretch, which CI judges at tt alone, was missed at two crossings:
-6.19 nA at typical transistors with low passives and 6.15 nA at slow
+6.18 nA at typical transistors with low passives and 6.14 nA at slow
 transistors, 85 C and low passives, against its 6 nA. The binding noise row
 (10 nA) holds there (`results/crossings.txt`).
 
 ## Pending
 
 Every row that is not met, and every part of the specification not yet
-built, stands in `signoff/pending`, which CI prints. In this release it holds
-one goal of `signoff/pukari.toml`: calibration ends 9.63 us after reset
-release, 3.7 % inside its 10 us limit, where the project aims at 10 %. The
-limit itself is met. Only the start wait can shrink, and it can shrink only
-once the channel settles within about 1.2 us of the supply ramp, against
-1.70 us at ss_hot now. Four attempts are recorded in `doc/failures.rst`
-(Start-up margin). The other start-up goal, a tenth of the 2.0 us
-startup_comparator limit, is met with 15 % to spare.
+built, stands in `signoff/pending`, which CI prints. In this release it is
+empty. Both start-up goals of `signoff/pukari.toml` are met: calibration ends
+8.93 us after reset release, 10.7 % inside its 10 us limit, and the
+comparator input settles within 1.50 us of the supply ramp, 24.8 % inside
+the 2.0 us startup_comparator limit (`doc/failures.rst`, Start-up margin).
 
 The design review of the plan, of the first cut and of the drawn blocks, with the run that covers
 each finding, is in `doc/design_review.rst`, and the failures met while
