@@ -27,10 +27,15 @@ def test_stability_bench_repeats_the_feedback_network():
         assert bench.get(name) == cell[name], f"{name} differs between tia.spice and stability.sp"
 
 
+def bench_clock():
+    """The first edge's delay and the period, in ns, of the whole-channel benches' clock."""
+    with open(os.path.join(ROOT, "benches/channel.inc")) as handle:
+        return re.search(r"^Vclk \S+ 0 PULSE\(0 \{vdd\} (\d+)n \S+ \S+ \S+ (\d+)n\)", handle.read(), re.M)
+
+
 def test_startup_bench_raises_cal_when_the_logic_does():
     """The logic raises cal on the third clock edge after reset release: two reset synchroniser flops, then IDLE."""
-    with open(os.path.join(ROOT, "benches/channel.inc")) as handle:
-        clock = re.search(r"^Vclk \S+ 0 PULSE\(0 \{vdd\} (\d+)n \S+ \S+ \S+ (\d+)n\)", handle.read(), re.M)
+    clock = bench_clock()
     with open(os.path.join(ROOT, "benches/startup.sp")) as handle:
         rise = re.search(r"^\.param t_cal=\{t_supply\+(\d+)n\}", handle.read(), re.M)
     with open(os.path.join(ROOT, "rtl/pukari_cal.sv")) as handle:
@@ -44,8 +49,7 @@ def test_startup_bench_raises_cal_when_the_logic_does():
 
 def test_startup_bench_drops_bypass_when_the_logic_does():
     """The logic drops bypass where the first trial begins: the reset synchroniser, IDLE and the start wait."""
-    with open(os.path.join(ROOT, "benches/channel.inc")) as handle:
-        clock = re.search(r"^Vclk \S+ 0 PULSE\(0 \{vdd\} (\d+)n \S+ \S+ \S+ (\d+)n\)", handle.read(), re.M)
+    clock = bench_clock()
     with open(os.path.join(ROOT, "benches/startup.sp")) as handle:
         deck = handle.read()
     opening = re.search(r"^\.param t_open=\{t_supply\+(\d+)n\}", deck, re.M)
