@@ -476,20 +476,25 @@ def judge(case, waves):
         checks.append(("cal_time", time is not None and 0 < time <= CAL_LIMIT,
                        f"{at(time)} after the last release, limit {at(CAL_LIMIT)}"))
 
+    def wrong_cycles(name, rise, fall=None):
+        """Cycles from the last release on where an output is not high from edge rise to before fall."""
+        return [k for k in cycles if k >= 0
+                and waves.level(name, sample(k)) != (rise <= k and (fall is None or k < fall))]
+
     # check cal from IDLE to the last trial
-    wrong = [k for k in cycles if k >= 0 and waves.level(CAL, sample(k)) != (RESET_STAGES <= k < edge - 1)]
+    wrong = wrong_cycles(CAL, RESET_STAGES, edge - 1)
     checks.append(("cal_window", not wrong,
                    f"cal wrong in {len(wrong)} cycles, expected high from edge {RESET_STAGES} to {edge - 2}"))
 
     # check bypass through the start wait: from IDLE to the edge that sets trim5
     first_trial = first_trial_edge(case.wait)
-    wrong = [k for k in cycles if k >= 0 and waves.level(BYPASS, sample(k)) != (RESET_STAGES <= k < first_trial)]
+    wrong = wrong_cycles(BYPASS, RESET_STAGES, first_trial)
     checks.append(("bypass_window", not wrong,
                    f"bypass wrong in {len(wrong)} cycles, expected high from edge {RESET_STAGES} "
                    f"to {first_trial - 1}"))
 
     # check that the quarter unit centres the result once the search has ended
-    wrong = [k for k in cycles if k >= 0 and waves.level(QUARTER, sample(k)) != (k >= edge - 1)]
+    wrong = wrong_cycles(QUARTER, edge - 1)
     checks.append(("quarter", not wrong,
                    f"quarter wrong in {len(wrong)} cycles, expected high from edge {edge - 1}"))
 
