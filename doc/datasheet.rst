@@ -300,7 +300,7 @@ the residual's sigma was 1.18 and 1.15 mV, and calibration ended within
 left 3 and 4 samples beyond 4 mV. The model starts settled, so the record
 holds no start-up drift; on the 40 transistor dies at each slow corner the
 comparator input moves by at most 0.08 mV from the fifth MSB vote to the
-last (msb_drift_mv in ``results/die_residuals.txt``).
+last (msb_drift_samples, at most 0.25 mV).
 
 Channel model
 -------------

@@ -282,8 +282,11 @@ added these cases.
        margin).
      - startup_comparator with the goal startup_comparator_margin_pct,
        calibration_time_samples with the goal calibration_time_margin_pct,
-       residual_offset_samples; ``logic`` (bypass_window in every case);
-       ``make dies`` (msb_drift_mv of each die).
+       residual_offset_samples, msb_drift_samples (at most 0.25 mV on the
+       40 dies at each slow corner; 0.94 mV without the bypass, and 0.77 mV
+       on a copy with the bypass pin on vss, run once outside CI); ``logic``
+       (bypass_window in every case); ``make dies`` (msb_drift_mv of each
+       die).
    * - M3
      - serious
      - After done, thr follows thr_set at every clock edge, which the

@@ -450,8 +450,15 @@ at 8.93 us, 10.7 % inside the limit. In the ``make signoff`` run of
 2026-12-23 startup_comparator reads 1.32, 1.44, 1.50 and 1.26 us at tt,
 ss_cold, ss_hot and ff_cold. On the 40 dies at each slow corner the
 comparator input moves by at most 0.08 mV from the fifth MSB vote to the
-last (msb_drift_mv, which trim_mismatch now prints and ``make dies`` records
-in ``results/die_residuals.txt``), and the residual stays within 1.62 mV at
+last (msb_drift_mv, which trim_mismatch now prints, ``make dies`` records in
+``results/die_residuals.txt`` and the row msb_drift_samples holds to
+0.25 mV). Read from the trim data of the fifth attempt, the same figure was
+0.94 mV at ss_hot without the bypass. A copy of the project with the bypass
+pin wired to vss in the channel, run once through signoff's faults check,
+failed that row at 0.77 mV (46 of the 80 dies beyond 0.25 mV). That fault is
+not a [[fault]] entry of CI: it reruns the 80 trim runs, which took the
+faults check from under a minute to 21 minutes and CI past its 30 minutes.
+The residual stays within 1.62 mV at
 ss_cold and 1.50 mV at ss_hot. The bandwidth at ss_hot reads 13.26 MHz,
 against 13.3 MHz before, and noise and vote noise moved by less than 0.01 nA
 and 0.01 mV. Adding the bypass devices shifted the mismatch draws, so these

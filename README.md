@@ -94,8 +94,11 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 These figures come from the run of `make signoff` made on 2026-12-23 on the
 cells, layout, model, logic and benches of this release. It ran `signoff
 run` on the six configurations in `signoff/`. Every verdict was
-`SIGNOFF PASS`: the channel met all 28 rows and its three goals and caught
-its three planted faults, and each drawn block met its row. The table of
+`SIGNOFF PASS`: the channel met all 29 rows and its three goals and caught
+its three planted faults, and each drawn block met its row. That run also
+held a fourth fault, the bypass pin wired to vss, which msb_drift_samples
+caught and which CI leaves out for its run time (`doc/failures.rst`,
+Start-up margin). The table of
 every row, with its worst value, corner and source, is
 `doc/results_table.rst` in the datasheet, written from that run by `make
 plots`.
@@ -140,7 +143,9 @@ from the `make signoff` run's trim_mismatch folders by `make dies`), with the
 calibration time and, for the drawn blocks, msb_drift_mv: how far the
 comparator input still moved from the fifth vote of the b5 trial to its last,
 which is the start-up settling left at the decision. It was at most 0.08 mV
-at both corners. A cell edit renumbers the devices after it, so a die before
+at both corners; the row msb_drift_samples holds it to 0.25 mV, a sixth of
+the vote-noise limit. Without the bypass the same figure read 0.94 mV at
+ss_hot (`doc/failures.rst`, Start-up margin). A cell edit renumbers the devices after it, so a die before
 and after is not the same silicon. 18 of the 40 dies at ss_cold and 16 at
 ss_hot moved by more than 1 mV, most of all die 5 at ss_cold, from -1.47 to
 1.51 mV, and die 1 at ss_hot, from 0.69 to -1.45 mV.
