@@ -12,12 +12,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import waveform  # noqa: E402
+from cal_timing import (  # noqa: E402, F401
+    FIRST_EDGE, MAJORITY, PERIOD, RESET_STAGES, SETTLE_CYCLES, SYNC_STAGES, TRIALS, VOTES,
+    WAIT_CYCLES, done_edge, edge_time, first_trial_edge, trial_cycles, vote_edges)
 
 JOBS = 4
 VDD = 1.8
-PERIOD = 100e-9
-FIRST_EDGE = 25e-9
 EDGE_WINDOW = 20e-9
 CAL_LIMIT = 10e-6
 RELEASE = 500e-9
@@ -25,15 +26,6 @@ AFTER_DONE = 1.5e-6
 MIN_MARGIN = 0.5e-3
 NOISE_LEVEL = 0.5
 NOISE_WIDTH = 40e-9
-
-# pukari_cal timing and vote parameters
-RESET_STAGES = 2
-WAIT_CYCLES = 9
-SETTLE_CYCLES = 1
-SYNC_STAGES = 2
-VOTES = 8
-MAJORITY = 5
-TRIALS = 7
 
 # Every model parameter is set on the card and the expected codes follow from these values,
 # so that a refit of the model's defaults cannot move them.
@@ -144,31 +136,6 @@ def halfway_offset(parameters, code):
     lower = trim_voltage(parameters, code >> 1, code & 1)
     upper = trim_voltage(parameters, (code + 1) >> 1, (code + 1) & 1)
     return parameters["cmp_offset"] - 0.5 * (lower + upper)
-
-
-# Logic timing
-
-def trial_cycles():
-    return SETTLE_CYCLES + SYNC_STAGES + VOTES
-
-
-def first_trial_edge(wait):
-    """Clock edge, counted from the first after release, that sets trim5."""
-    return RESET_STAGES + wait
-
-
-def done_edge(wait):
-    return first_trial_edge(wait) + TRIALS * trial_cycles() + 1
-
-
-def vote_edges(wait, trial):
-    """Clock edges at which the logic samples the comparator for one trial's votes."""
-    start = first_trial_edge(wait) + trial * trial_cycles() + SETTLE_CYCLES + 1
-    return list(range(start, start + VOTES))
-
-
-def edge_time(release, edge):
-    return release + FIRST_EDGE + edge * PERIOD
 
 
 def noise_pulses(wait, trials):
@@ -357,7 +324,7 @@ def logic_level(value, vdd):
 class Waves:
     def __init__(self, data, vdd):
         for name in ["time"] + OUTPUTS:
-            measure.column(data, name)
+            waveform.column(data, name)
         self.data = data
         self.time = data["time"]
         self.vdd = vdd
@@ -365,7 +332,7 @@ class Waves:
     def value(self, name, moment):
         if not self.time[0] <= moment <= self.time[-1]:
             raise BenchError(f"time {moment:g} s lies outside the run")
-        values = measure.column(self.data, name)
+        values = waveform.column(self.data, name)
         index = bisect.bisect_left(self.time, moment)
         if self.time[index] == moment:
             return values[index]
@@ -387,16 +354,16 @@ class Waves:
         return value
 
     def rises(self, name, start=None):
-        return measure.crossings(self.time, measure.column(self.data, name), self.vdd / 2, True, start)
+        return waveform.crossings(self.time, waveform.column(self.data, name), self.vdd / 2, True, start)
 
     def falls(self, name, start=None):
-        return measure.crossings(self.time, measure.column(self.data, name), self.vdd / 2, False, start)
+        return waveform.crossings(self.time, waveform.column(self.data, name), self.vdd / 2, False, start)
 
 
 def read_waves(path, vdd=VDD):
     try:
-        return Waves(measure.read_wrdata(str(path)), vdd)
-    except measure.MeasureError as error:
+        return Waves(waveform.read_wrdata(str(path)), vdd)
+    except waveform.WaveformError as error:
         raise BenchError(str(error)) from None
 
 

@@ -6,113 +6,11 @@ import math
 import os
 import sys
 
-import numpy as np
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_wrdata(path, scale="time"):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two samples")
-    names = lines[0]
-    if names[0] != scale:
-        raise MeasureError(f"{path} does not start with a {scale} column")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(row)} fields, not {len(names)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    steps = columns[scale]
-    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
-        raise MeasureError(f"{path} has {scale} running backwards")
-    return columns
-
-
-def read_columns(path, names, scale="frequency"):
-    """Scale and named columns of a wrdata file, as arrays, checked against the names expected."""
-    columns = read_wrdata(path, scale)
-    if list(columns)[1:] != list(names):
-        raise MeasureError(f"{path} has columns {list(columns)[1:]}, not {list(names)}")
-    arrays = {name: np.array(values) for name, values in columns.items()}
-    if not all(np.all(np.isfinite(values)) for values in arrays.values()):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    return arrays[scale], {name: arrays[name] for name in names}
-
-
-def read_response(path, names=("h_re", "h_im")):
-    """Frequency and complex responses from pairs of real and imaginary columns."""
-    names = list(names)
-    if len(names) % 2:
-        raise MeasureError("responses come in real and imaginary pairs")
-    freq, columns = read_columns(path, names)
-    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise MeasureError(f"{path} does not sweep upward in frequency")
-    return freq, [columns[names[k]] + 1j * columns[names[k + 1]] for k in range(0, len(names), 2)]
-
-
-def column(data, name):
-    if name not in data:
-        raise MeasureError(f"column {name} is missing")
-    return data[name]
-
-
-def crossings(time, values, level, rising=True, start=None, stop=None):
-    """Interpolated times at which values cross level in one direction."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if rising and not (before < level <= after):
-            continue
-        if not rising and not (before > level >= after):
-            continue
-        fraction = (level - before) / (after - before)
-        moment = time[index - 1] + fraction * (time[index] - time[index - 1])
-        if start is not None and moment < start:
-            continue
-        if stop is not None and moment > stop:
-            continue
-        found.append(moment)
-    return found
-
-
-def value_at(time, values, moment):
-    if not time[0] <= moment <= time[-1]:
-        raise MeasureError(f"time {moment:g} s lies outside the run")
-    for index in range(1, len(time)):
-        if time[index] >= moment:
-            span = time[index] - time[index - 1]
-            if span == 0:
-                return values[index]
-            fraction = (moment - time[index - 1]) / span
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
-
-
-def mean_between(time, values, start, stop):
-    """Time average by the trapezoid rule between two moments."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
-    points = [(start, value_at(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
-    points.append((stop, value_at(time, values, stop)))
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (stop - start)
-
-
-def differential(data, positive, negative):
-    return [p - n for p, n in zip(column(data, positive), column(data, negative))]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cal_timing  # noqa: E402
+from waveform import (  # noqa: E402, F401
+    WaveformError as MeasureError, column, crossings, differential, logged_figure, logged_figures,
+    mean_between, read_columns, read_response, read_wrdata, value_at)
 
 
 def done_time(data, vdd):
@@ -170,14 +68,11 @@ def msb_drift(time, drive, finished):
 
     A trial is decided by the fifth of its eight votes, so this is what start-up
     settling still moves at the decision. The votes' clock edges are counted back
-    from the edge that raises done, by the logic bench's timing of pukari_cal.
+    from the edge that raises done, by the timing of pukari_cal.
     """
-    # imported here, because the logic bench imports this module
-    import logic
-
-    cycles = logic.TRIALS * logic.trial_cycles() + 1 - (logic.SETTLE_CYCLES + 1)
-    fifth = finished - (cycles - (logic.MAJORITY - 1)) * logic.PERIOD
-    last = finished - (cycles - (logic.VOTES - 1)) * logic.PERIOD
+    cycles = cal_timing.TRIALS * cal_timing.trial_cycles() + 1 - (cal_timing.SETTLE_CYCLES + 1)
+    fifth = finished - (cycles - (cal_timing.MAJORITY - 1)) * cal_timing.PERIOD
+    last = finished - (cycles - (cal_timing.VOTES - 1)) * cal_timing.PERIOD
     if fifth <= time[0]:
         raise MeasureError("the run starts after the first trial's votes")
     return abs(value_at(time, drive, last) - value_at(time, drive, fifth))
@@ -212,6 +107,77 @@ def overload(data, vdd, echo_us):
         "recovery_mv": abs(after - before) * 1e3,
         "in_cm_mv": common_after * 1e3,
         "in_cm_shift_mv": (common_after - common_before) * 1e3,
+    }
+
+
+def echoes(data, vdd, echo_us, labels):
+    """Stop pulses, recovery and input excursion of a train of echoes after calibration.
+
+    Each echo owns the time from 50 ns before it to 50 ns before the next. Its
+    recovery is the change of the comparator input from the mean over the
+    150 ns before the echo to the value 1 us after it.
+    """
+    if len(echo_us) != len(labels) or not echo_us:
+        raise MeasureError("give one label for each echo")
+    starts = [moment * 1e-6 for moment in echo_us]
+    if any(later - earlier < 1.05e-6 for earlier, later in zip(starts, starts[1:])):
+        raise MeasureError("echoes must be at least 1.05 us apart and in order")
+    time = column(data, "time")
+    finished = done_time(data, vdd)
+    if finished >= starts[0] - 0.2e-6:
+        raise MeasureError("calibration had not finished before the first echo and its baseline")
+    stop = column(data, "v(stop)")
+    drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
+    node = column(data, "v(in)")
+    figures = {}
+    counts = []
+    recoveries = []
+    for index, (start, label) in enumerate(zip(starts, labels)):
+        end = starts[index + 1] - 0.05e-6 if index + 1 < len(starts) else time[-1]
+        pulses = crossings(time, stop, vdd / 2, start=start - 0.05e-6, stop=end)
+        before = mean_between(time, drive, start - 0.2e-6, start - 0.05e-6)
+        after = value_at(time, drive, start + 1e-6)
+        counts.append(len(pulses))
+        recoveries.append(abs(after - before) * 1e3)
+        figures[f"pulses_{label}"] = len(pulses)
+        figures[f"recovery_{label}_mv"] = recoveries[-1]
+    settled = [v for t, v in zip(time, node) if t >= finished]
+    figures.update({
+        "stop_pulses_min": min(counts),
+        "stop_pulses_max": max(counts),
+        "recovery_mv": max(recoveries),
+        "in_peak_v": max(settled),
+        "in_over_vdd_mv": (max(settled) - vdd) * 1e3,
+        "in_low_v": min(settled),
+    })
+    return figures
+
+
+def supply_step(data, vdd, step_us, back_us):
+    """Comparator-input excursion and stop pulses around a supply step and its return.
+
+    The baseline is the mean over the 250 ns before the step. The excursions
+    are the largest moves above and below it from the step to the end of the
+    run, and the shift is the mean over the 250 ns before the return.
+    """
+    time = column(data, "time")
+    step = step_us * 1e-6
+    back = back_us * 1e-6
+    if not step + 0.3e-6 < back < time[-1] - 0.5e-6:
+        raise MeasureError("the return must come at least 0.3 us after the step and 0.5 us before the end")
+    finished = done_time(data, vdd)
+    if finished >= step - 0.3e-6:
+        raise MeasureError("calibration had not finished before the step and its baseline")
+    drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
+    baseline = mean_between(time, drive, step - 0.3e-6, step - 0.05e-6)
+    after = [value - baseline for moment, value in zip(time, drive) if moment >= step]
+    pulses = crossings(time, column(data, "v(stop)"), vdd / 2, start=finished)
+    return {
+        "excursion_up_mv": max(after) * 1e3,
+        "excursion_down_mv": -min(after) * 1e3,
+        "excursion_mv": max(max(after), -min(after)) * 1e3,
+        "shift_mv": (mean_between(time, drive, back - 0.3e-6, back - 0.05e-6) - baseline) * 1e3,
+        "stop_pulses": len(pulses),
     }
 
 
@@ -268,35 +234,6 @@ def startup(data, vdd, supply_us, lsb_mv):
     }
 
 
-def logged_figures(path):
-    """Figures that a deck printed to its log as 'name = value', the last of each name.
-
-    A name whose last value is not a number maps to None.
-    """
-    if not os.path.isfile(path):
-        raise MeasureError(f"no run log {path}")
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            parts = line.split()
-            if len(parts) == 3 and parts[1] == "=":
-                try:
-                    found[parts[0]] = float(parts[2])
-                except ValueError:
-                    found[parts[0]] = None
-    return found
-
-
-def logged_figure(path, name):
-    """One figure that a deck printed to its log as 'name = value'."""
-    found = logged_figures(path)
-    if name not in found:
-        raise MeasureError(f"{path} does not print {name}")
-    if found[name] is None:
-        raise MeasureError(f"{name} in {path} is not a number")
-    return found[name]
-
-
 def supply_voltage():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:
@@ -309,13 +246,17 @@ def supply_voltage():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["detect", "trim", "power", "overload", "startup"])
+    parser.add_argument("bench", choices=["detect", "trim", "power", "overload", "startup", "echoes", "supply_step"])
     parser.add_argument("--data", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--log", help="run log with trim_lsb_mv (startup; default: run.log beside the data)")
     parser.add_argument("--supply-us", type=float, default=1.0)
     parser.add_argument("--ramp-us", type=float, default=11.5)
     parser.add_argument("--echo-us", type=float, default=11.5)
     parser.add_argument("--window-us", type=float, default=1.0)
+    parser.add_argument("--echoes-us", type=float, nargs="+", help="start of each echo (echoes)")
+    parser.add_argument("--labels", nargs="+", help="name of each echo in the figures (echoes)")
+    parser.add_argument("--step-us", type=float, default=11.5, help="supply step (supply_step)")
+    parser.add_argument("--back-us", type=float, default=13.5, help="supply return (supply_step)")
     parser.add_argument("--reach-mv", type=float, help="least ramp excursion at the comparator input (trim)")
     options = parser.parse_args(argv)
 
@@ -336,6 +277,10 @@ def main(argv=None):
             figures = power(data, vdd, options.window_us)
         elif options.bench == "overload":
             figures = overload(data, vdd, options.echo_us)
+        elif options.bench == "supply_step":
+            figures = supply_step(data, vdd, options.step_us, options.back_us)
+        elif options.bench == "echoes":
+            figures = echoes(data, vdd, options.echoes_us or [], options.labels or [])
         else:
             log = options.log or os.path.join(os.path.dirname(path), "run.log")
             figures = startup(data, vdd, options.supply_us, logged_figure(log, "trim_lsb_mv"))

@@ -61,19 +61,17 @@ XMcaln_0 bot_n cal vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 XMcaln_1 bot_n cal vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; second half of Mcaln
 
 * Rs bypass for the start wait
-* While bypass is high the TIA outputs charge Ccal through these gates instead of through Rs,
-* so that Ccal follows the TIA's power-up with about 40 ns rather than Rs Ccal, 150 to 190 ns,
-* and the vote filter holds no power-up charge when the first trial begins. The gates' own
-* resistance keeps Ccal from loading the TIA outputs directly: with 0.25 kOhm gates the TIA
-* rang at about 5 MHz through the wait at the slow corners, with 1.2 kOhm it is damped. At
-* 1.62 V the inputs sit near 1 V, where a 1.8 V transmission gate hardly conducts; a native
-* device, with its threshold near zero, conducts from the supply alone and needs no inverter.
-* With its gate at zero it is off (1 GOhm) at the inputs' common mode of 0.9 to 1 V. Its
-* threshold is slightly negative, so it conducts again where an input falls below about 0.4 V
-* (1.2 MOhm at 0.4 V, 24 kOhm at 0.2 V, ff, 85 C); that happens only in overload, when Ccal
-* floats and the bypass merely shortens the Rs pole.
-XMbypp fin_p bypass inp vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.2 to 1.3 kOhm at 0.93 to 1 V and 1.62 V, ss_cold
-XMbypn fin_n bypass inn vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to Mbypp
+* While bypass is high the TIA outputs charge Ccal through these gates as well as through Rs, so
+* that Ccal follows the TIA's power-up with 20 to 100 ns rather than Rs Ccal, 150 to 190 ns, and
+* the vote filter holds no power-up charge when the first trial begins. At 1.62 V the inputs sit
+* near 1 V, where an nfet gate from the supply hardly conducts, so each switch is a pfet with its
+* gate at ground. Its well is tied to its TIA input, which removes the back bias that would raise
+* its threshold: 6.4 kOhm at ss_cold and 0.8 kOhm at ss_hot, against 50 kOhm with the well on
+* vdd. Its gate rises to the supply when bypass falls, which holds it off at every input level.
+XMbinvp byp_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter, bypass high pulls byp_n to ground
+XMbinvn byp_n bypass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter pull-down
+XMbypp fin_p byp_n inp inp sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; sized at ss_cold, damped at ss_hot where it is lowest
+XMbypn fin_n byp_n inn inn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to Mbypp
 
 * stage 1, laid ABBA between dummies
 * Rt1 carries two thirds of the stage-1 current. With only 0.2 to 0.27 V at the sources, a

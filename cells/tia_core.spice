@@ -58,4 +58,33 @@ XRrep vrep vss vss sky130_fd_pr__res_high_po w=1.41 l=41.34 ; 9.5 kOhm, 0.19 V o
 XCvref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, filters the bias noise on vref
 XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
 
+* input clamps
+* Each clamp conducts once its input passes the supply, so a 1 mA echo peaks near vdd + 0.1 V.
+* Mclrep is one finger of the clamp at 10 uA from the supply, so clq sits where a clamp would pass
+* 300 uA with its source at vdd. At the idle input, 0.7 to 1.1 V below the supply and with the
+* well's back bias, a clamp passes about 1 pA, mostly junction leakage. Mcln on the dummy matches
+* the input's capacitance and leakage, so both reach the outputs as common mode.
+XMclp vss clq inp vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; 1 mA at about vdd + 0.1 V, 70 fF at idle
+XMcln vss clq inn vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to Mclp
+XMclrep clq clq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one clamp finger
+XMclsink clq ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 uA, a copy of Mbias
+XCclq clq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds clq to the supply while the clamps switch on
+
+* output floors
+* An echo from 100 uA drives the input pair's source high and shuts Mcmsense off, so the
+* common-mode loop sets Mtail2 to its whole feed, several times its idle current. The low output
+* then took all it could through its load and the high output had to pass the rest, so both fell
+* towards ground, stage 2 lost its differential gain, and the outputs recovered unequally into a
+* second stop pulse. Each floor follower supplies that excess once its output falls 0.2 V below
+* idle, so the low output stops there and the high one stays up. Mflrep copies a floor finger on
+* top of Mflbase, which sits at the input pair's current density like Mreplica but without
+* Rrep's 0.19 V, so vfl puts the floors 0.19 V under vref at every corner. At idle each follower
+* passes 0.3 uA at most (ff, 1.62 V, 85 C). The replica's current comes from the clamp bias, which
+* lies beside it, and a kick on clq during a clamp moves the floors by a few millivolts only.
+XMflp vdd vfl outp vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; sources up to 1 mA at 0.2 V under idle
+XMfln vdd vfl outn vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; matched to Mflp
+XMflsrc vfl clq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half of Mclrep, 5 uA into the replica
+XMflrep vfl vfl vfs vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one floor finger
+XMflbase vfs vfs vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.25 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; Mreplica's density at 5 uA
+
 .ends tia_core

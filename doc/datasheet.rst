@@ -155,14 +155,40 @@ layouts (capacitance only). The rows from detect_threshold on are the
 project's own, from the reviews of the plan and of the first cut, and the
 last five judge each extracted block alone in its own configuration.
 
-The channel draws 6.50 mW at 1.8 V and 27 C, idle after calibration. Its
+The channel draws 6.53 mW at 1.8 V and 27 C, idle after calibration. Its
 transimpedance at the comparator input is 1.19 to 1.69 MOhm and its
-bandwidth 13.3 to 17.3 MHz over the corners, with 4.50 to 5.92 nA rms of
+bandwidth 13.2 to 17.3 MHz over the corners, with 4.54 to 5.97 nA rms of
 input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
 is the smallest code whose shift at the comparator input is at least five
 times the output rms noise of the same run. A 200 nA, 10 ns echo fires
 exactly one stop pulse at every corner and on every mismatch sample, and a
 100 nA echo at tt.
+
+Large echoes
+------------
+
+Every echo from 200 nA to 1 mA, 10 ns long, gives exactly one stop pulse at
+every corner, and the comparator input is back within 5 mV of its baseline
+1 us later (``echoes``, rows echo_pulses_fewest to echo_recovery). Above
+about 20 uA the TIA saturates and the stop pulse widens with the echo's
+charge. Two features of the TIA core keep such echoes to one pulse:
+
+- A pfet clamp on each TIA input conducts once the input passes the supply
+  and holds it within 0.11 V of vdd at 1 mA. Its gate is biased by
+  one clamp finger at the supply, and a matched clamp sits on the dummy
+  input, so both inputs see the same capacitance and leakage. At idle the
+  core draws at most 1.05 pA from either input, mostly junction leakage
+  of the clamps, and 3.8 pA at ff, 85 C (``tia_leak``, input_leakage and
+  input_leakage_hot). The clamps add about 100 fF to the core's input
+  capacitance at 1 MHz (331 to 428 fF, schematic ``tia_leak`` at tt).
+- A floor follower on each TIA output supplies current once its output
+  falls about 0.2 V below idle. While an echo shuts off the common-mode
+  sense, the common-mode loop draws several times the idle tail current;
+  the low output stops at the floor and the high output stays up, so the
+  differential loop keeps its gain and the outputs recover together.
+
+You should keep the echo charge at in below 10 pC (1 mA for 10 ns); larger
+charges were not simulated.
 
 With cal high the comparator input carries 1.33 to 1.44 mV rms, within the
 1.5 mV that the project set for a majority of eight votes (vote_noise). Its
@@ -218,9 +244,12 @@ five-finger units with dummies. The post-amplifier's two pairs are ABBA
 between dummy cells, Ccal is 20 MIM units of 27 um a side for each input in
 one array whose columns run ABBA ABBA, with the cal switches under the array
 beside the bottom-plate buses, and stage 1's and stage 2's resistors are each
-mirrored about their degeneration resistor. The two native bypass devices
-sit side by side beside the stage-1 resistors and reach the tops of Rs on
-metal 4. The DAC's 155 units of 2 um by
+mirrored about their degeneration resistor. The two bypass pfets sit side
+by side beside the stage-1 resistors, each in a well of its own tied to its
+input, with their inverter beside them, and reach the tops of Rs on metal 4.
+The TIA core's input clamps, output floors and their replicas lie in a
+column left of the signal path, with the clamps beside the ends of the
+pair's input rails. The DAC's 155 units of 2 um by
 8 um (86 for the reference, 63 for the bits, two in series for the half unit
 and four in series for the quarter unit) sit in one point-symmetric array of
 16 by 10 with a ring of dummy units, and the switches and bit drivers lie
@@ -262,7 +291,7 @@ post-amplifier stage 1 and narrows the channel to about 1 MHz, switches
 capacitors onto stage 1's loads and stage 2's outputs that narrow the
 post-amplifier's own noise to about 15 MHz, and waits 9 cycles for the
 channel to settle from power-up. Through the wait it also holds bypass high,
-which shorts each Rs with a native nfet, so that Ccal follows the TIA's
+which bridges each Rs with a pfet, so that Ccal follows the TIA's
 power-up directly instead of through its 150 to 190 ns filter and holds
 none of it when the search begins; bypass drops when the first trial sets
 b5, two cycles before that trial's first vote. The logic then tries b5 down
@@ -285,7 +314,7 @@ synchronised, so it must come from the clk domain and meet the flop's setup
 and hold. During calibration thr stays at zero whatever thr_set does.
 
 The transient trim of the whole channel on transistors is held to 4 mV on 40
-mismatch samples at each slow corner (at most 1.62 mV in this run), but
+mismatch samples at each slow corner (at most 2.37 mV in this run), but
 ngspice's devices make no noise in a transient. ``make record`` therefore calibrates 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
@@ -299,7 +328,7 @@ the residual's sigma was 1.18 and 1.15 mV, and calibration ended within
 8.93 us in every sample. Before the quarter step, the search itself had
 left 3 and 4 samples beyond 4 mV. The model starts settled, so the record
 holds no start-up drift; on the 40 transistor dies at each slow corner the
-comparator input moves by at most 0.08 mV from the fifth MSB vote to the
+comparator input moves by at most 0.074 mV from the fifth MSB vote to the
 last (msb_drift_samples, at most 0.25 mV).
 
 Channel model
@@ -329,8 +358,8 @@ where the search decides. The parameters below are its fit in the same
 
 .. include:: model_parameters.rst
 
-The model's bandwidth lay within 0.16 to 1.81 % of the transistor channel's
-(13.3 to 17.3 MHz).
+The model's bandwidth lay within 0.09 to 1.37 % of the transistor channel's
+(13.2 to 17.3 MHz).
 
 Calibration logic
 -----------------
@@ -365,6 +394,15 @@ Known limits
   network (Rf, Cf and the dummy capacitor) and the wiring between blocks are
   schematics with estimated wire loads. Density and antenna rules were not
   run on any block.
+- A supply step of 0.18 V in 10 ns, idle after calibration, moves the
+  comparator input by 11 mV at tt and by 194 to 243 mV at ss_cold, ss_hot
+  and ff_cold, where it fires one or two false stop pulses
+  (``supply_step``). The dummy's MIM, about 10 % off a fixed APD capacitance
+  at those corners, turns the step's common-mode kick into a differential
+  one. You should hold the supply within a few tens of millivolts over
+  10 ns while an echo is awaited; both supply-step rows are pending.
+- The channel model has no input clamp or output floor, so it is not valid
+  above the TIA's linear range.
 - The channel model starts settled and has no Rs bypass, so the 200-sample
   record holds no power-up transient. The transistor runs bound it: on the
   40 dies at each slow corner the comparator input moves by at most 0.08 mV

@@ -297,3 +297,72 @@ added these cases.
        so.
      - ``logic`` (logic_bench, case threshold_live: thr_set steps after
        done and thr must follow at the next edge).
+
+Review of the drawn blocks for silicon
+--------------------------------------
+
+A later review read every schematic beside its layout and ran the channel
+with decks that its benches did not use. These are the cases that the
+circuit itself had to mend. D1 to D4, D7 and P5, which concern the layouts'
+wiring, rings and pins, are not yet covered and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D5
+     - serious
+     - The post-amplifier's Rs bypass was a native nfet_03v3_nvt, outside
+       the specification's four devices, and it conducted again where an
+       input fell below 0.4 V.
+     - Each bypass is a 20 um pfet_01v8 in a well tied to its TIA input,
+       gated through an inverter from bypass: 6.4 kOhm at ss_cold and
+       0.8 kOhm at ss_hot, off at every input level once bypass falls.
+     - ``tests/test_devices.py`` (every device in ``cells/`` is one of the
+       four); ``trim_mismatch`` (msb_drift_samples, at most 0.074 mV on
+       the 40 dies at each slow corner); ``startup`` with both start-up
+       goals.
+   * - D6
+     - serious
+     - From 100 uA to 1 mA at tt every echo fired a second stop pulse, and
+       a 1 mA echo took the input to 3.23 V. The common-mode loop set
+       Mtail2 to its whole feed while the input pair's source was high,
+       both outputs fell and stage 2 lost its differential gain.
+     - A floor follower on each TIA output, 0.19 V under vref by a replica,
+       supplies the excess tail current, so the differential loop keeps its
+       gain while the common-mode loop is at its limit. A pfet clamp on
+       each input, biased from a replica finger at the supply and repeated
+       on the dummy, holds the input near vdd + 0.1 V. Limiting the loop's
+       feed instead cost it its speed (design failures, Second stop pulse
+       from large echoes).
+     - ``echoes`` at every corner (echo_pulses_fewest, echo_pulses_most,
+       echo_input_peak, echo_input_low, echo_recovery: 200 nA, 20 uA,
+       100 uA, 300 uA and 1 mA); ``tia_leak`` (input_leakage, and
+       input_leakage_hot at ff, 85 C with both supplies).
+   * - D8
+     - minor
+     - A supply step of 0.18 V in 10 ns, idle after calibration, moved the
+       comparator input by 9.5 mV up and 7.2 mV down at tt, four times as
+       much as before drawing. No stop fired.
+     - Not yet found. The move is the supply edge's common-mode spike
+       turned differential by asymmetries of the extracted TIA core, DACs
+       and post-amplifier; three trials of a cause failed (design failures,
+       Supply step through the drawn blocks).
+     - ``supply_step`` at every corner (supply_step_pulses, none;
+       supply_step_excursion, pending).
+   * - P1
+     - serious
+     - A clamp across Rf would sink 1 mA into an output stage of 0.57 mA,
+       and at 300 uA the channel fired twice with the input within the
+       rails. An input clamp must stay off at 0.92 V idle at ff, 85 C with
+       leakage far below 1 nA.
+     - D6's fix in the TIA core. Each clamp passes at most a few pA at idle,
+       mostly junction leakage, and the core's input capacitance at 1 MHz
+       grew from 331 to 428 fF (schematic, ``tia_leak`` at tt).
+     - D6's rows; ``noise`` at every corner; ``tia_leak`` (input_leakage
+       and input_leakage_hot).

@@ -512,3 +512,89 @@ the merged extractions that the channel rows simulate name only the ports
 and a few labelled nets. ``benches/crossings.py`` now leaves the merged
 netlists out and lets signoff extract each block itself, which keeps the
 schematic's net names. The whole run then took about 2 minutes.
+
+Second stop pulse from large echoes
+-----------------------------------
+
+From 100 uA at tt, with all five blocks extracted, an echo fired a second
+stop pulse 100 to 570 ns after the first. The echo drives the input pair's
+source high and shuts Mcmsense off, so the common-mode loop gives Mtail2 its
+whole feed, several times its idle current. The low TIA output then passed
+all it could through its load, the high output had to carry the rest and
+fell too, stage 2 lost its differential gain, and the outputs recovered
+unequally. At 1 mA the input also reached 3.23 V.
+
+The first fix limited the loop's feed to 1.45 to 1.9 times the idle tail
+current, with a resistor from the supply so that the limit followed the
+loads, a fixed pfet part, and a switch that held the feed off until vref
+was up. It gave one pulse at the four locked corners (``echoes``, schematic
+blocks), but the loop's gain falls with its reach, and its unity-gain
+frequency dropped from 10 to 15 MHz to 1.7 to 3.7 MHz. At ff, 1.62 V and
+85 C a 20 uA echo then fired twice: the input common mode returned with
+about 90 ns, and the dummy's MIM, below the bench's 3.5 pF at the low cap
+corner, turned its slope into a 70 mV lobe at the comparator. A ratio near
+2.5 cured that corner but brought the second pulse back at tt and ff_cold.
+
+The fix keeps the common-mode loop as it was and adds a floor follower on
+each TIA output, biased by a replica 0.19 V under vref. The low output stops
+there and the follower supplies the excess tail current, so the high output
+stays up. A pfet clamp on each input, biased from one replica finger at the
+supply, holds the input near vdd + 0.1 V. Every echo from 200 nA to 1 mA
+now gives one pulse at the four corners and at ff, 85 C with either supply
+(``echoes``).
+
+Clamp wells too close
+---------------------
+
+The first TIA core layout with the clamps failed DRC (nwell.2a): the clamp
+replica and the floor replica's pfet source stood 0.6 um apart, in separate
+wells on the same net. Mflsrc now stands 1.9 um away.
+
+Replica source on the substrate only
+------------------------------------
+
+LVS reported that Mflbase's source reached vss only through the substrate.
+Its guard ring is now tied to the vss rail by a metal 3 riser.
+
+Start-up bypass from 1.8 V devices
+----------------------------------
+
+The native bypass had to go, because the specification names only
+nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. With the inputs near
+1 V at 1.62 V, an nfet from the supply hardly conducts, and a 10 um pfet
+with its well on vdd measured 100 kOhm at ss_cold. With its well tied to its
+TIA input it measured 12.8 kOhm, so each switch is now a 20 um pfet in its
+own well with an inverter on its gate: 6.4 kOhm at ss_cold and 0.8 kOhm at
+ss_hot. With Rs in parallel that brings the Rs Ccal time constant to 20 to
+100 ns through the start wait. The comparator input still settles within
+1.54 us (ss_hot) and the settling left at the b5 decision is at most
+0.074 mV on the 40 dies at each slow corner (``startup``,
+``trim_mismatch``).
+
+Supply step through the drawn blocks
+------------------------------------
+
+A step of the supply by 0.18 V in 10 ns, idle after calibration, moves the
+comparator input by 11.2 mV at tt with all five blocks extracted, against
+4.3 mV with all five as schematics. No stop fires (``supply_step``). The
+move is a spike on the edge: the loads follow the supply, so the TIA
+outputs' common mode falls by about 140 mV and the stage-1 outputs' by
+180 mV, and asymmetries turn part of it into a differential signal. Each of
+the extracted TIA core (10.2 mV with the rest as schematics), DACs
+(10.1 mV) and post-amplifier (6.9 mV) adds to it, and the core drawn before
+the clamps and floors gave 3.4 mV alone. A matching idle DAC on cmp_n
+(4.0 mV on schematics), the threshold DAC's outn on a quiet supply (12.2 mV
+with the DACs extracted) and a capacitor that balances Cc's bottom-plate
+load on outp (11.1 mV) did not find the path.
+
+At the other corners the step goes towards 1.8 V from 1.62 V or 1.98 V, and
+it moves the comparator input by 194 to 243 mV, with one or two false stop
+pulses (ss_cold, ss_hot and ff_cold, ``make signoff`` of 2026-12-23). The
+release before these changes does the same on schematics (1 false stop at
+ss_cold and ff_cold). The TIA outputs' common mode follows the supply
+through the loads, drives the inputs through Rf until the common-mode loop
+pulls it back, and the dummy's MIM, about 10 % off the bench's fixed APD
+and pad at those cap corners, turns the input's common-mode move into a
+differential one: 18 mV at the TIA outputs. With the APD model scaled by
+the MIM's corner the move at ss_cold falls to 45 mV with no stop
+(schematic). Both supply-step rows stay pending.

@@ -78,13 +78,6 @@ proc mos {name type x y w l nf} {
         set shift 0.155
         set pad [expr {$w / 2.0 + 0.12}]
         set ring_y [expr {$w / 2.0 + 0.715}]
-    } elseif {$type eq "nvt"} {
-        # the native 3.3 V nfet: the same columns and gate contacts, a wider guard ring
-        set side 1
-        magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt $name w $w l $l nf $nf topc 1 botc 0 viagb 100
-        set shift 0.155
-        set pad [expr {$w / 2.0 + 0.12}]
-        set ring_y [expr {$w / 2.0 + 0.81}]
     } else {
         set side -1
         magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf $nf topc 0 botc 1 viagt 100

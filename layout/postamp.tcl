@@ -264,18 +264,20 @@ rect m3 59.3 169.44 59.7 [expr {[dict get $tracks fin_n] + 0.24}]
 via2 59.5 [dict get $tracks fin_n]
 reach fin_n 59.5
 
-# Rs bypass: a native nfet a side in the free space right of the stage-1 resistors.
-# Each device's left column takes its input from the top of its Rs on metal 4, its
-# right column drops on metal 3 to its fin track, and its guard ring rises to the
-# vss rail above the resistors.
+# Rs bypass: a pfet a side in the free space right of the stage-1 resistors, each in a
+# well of its own tied to its input column, and the inverter that drives their gates.
+# Each device's left column takes its input from the top of its Rs on metal 4, and its
+# right column drops on metal 3 to its fin track.
 puts "drawing the Rs bypass"
 set y_bypass 212.0
 set y_bypass_gate 217.5
+set y_bypass_n 200.5
 set y_bypass_in [expr {$y_bypass - 0.7}]
 set y_bypass_fin [expr {$y_bypass + 0.4}]
 foreach {name x rs y_input fin} {Mbypp 36.0 Rsp 233.0 fin_p Mbypn 45.0 Rsn 235.0 fin_n} {
-    mos $name nvt $x $y_bypass 2 0.5 1
-    gate $name $y_bypass_gate
+    mos $name pfet $x $y_bypass 20 0.15 1
+    gate $name $y_bypass_n
+    tie_columns $name 0
     strap $name 0 $y_bypass_in -2.2
     set x_down [expr {$x - 2.6}]
     set at [lsearch -exact $resistors $rs]
@@ -289,12 +291,33 @@ foreach {name x rs y_input fin} {Mbypp 36.0 Rsp 233.0 fin_p Mbypn 45.0 Rsn 235.0
     strap $name 1 $y_bypass_fin 2.2
     riser [expr {$x + 2.2}] [dict get $tracks $fin] $y_bypass_fin
     reach $fin [expr {$x + 2.2}]
-    set y_tie [expr {$y_bypass - 1.81}]
-    via1 [expr {$x + 0.8}] $y_tie
-    rect m2 [expr {$x + 0.67}] [expr {$y_tie - 0.16}] [expr {$x + 3.54}] [expr {$y_tie + 0.16}]
-    riser [expr {$x + 3.4}] $y_tie $y_vss_top
 }
-rect m2 35.87 [expr {$y_bypass_gate - 0.16}] 45.13 [expr {$y_bypass_gate + 0.16}]
+
+# Invert bypass beside them, pfet over nfet on one gate line
+set x_inverter 52.0
+mos Mbinvp pfet $x_inverter 221.0 2 0.15 1
+mos Mbinvn nfet $x_inverter 208.0 1 0.15 1
+tie_columns Mbinvp 0
+tie_columns Mbinvn 0
+gate Mbinvp $y_bypass_gate
+gate Mbinvn $y_bypass_gate
+rect m2 35.87 [expr {$y_bypass_gate - 0.16}] [expr {$x_inverter + 0.13}] [expr {$y_bypass_gate + 0.16}]
+strap Mbinvp 1 221.5 1.0
+strap Mbinvn 1 207.9 1.0
+set x_bypass_n [expr {[col Mbinvp 1] + 1.0}]
+riser $x_bypass_n $y_bypass_n 207.9
+riser $x_bypass_n 207.9 221.5
+rect m2 35.87 [expr {$y_bypass_n - 0.16}] [expr {$x_bypass_n + 0.14}] [expr {$y_bypass_n + 0.16}]
+
+# Tie the inverter to the rails above the resistors
+via1 [expr {$x_inverter - 0.3}] $geo(Mbinvp,tie)
+rect m2 [expr {$x_inverter - 1.6}] [expr {$geo(Mbinvp,tie) - 0.16}] [expr {$x_inverter - 0.17}] [expr {$geo(Mbinvp,tie) + 0.16}]
+riser [expr {$x_inverter - 1.5}] $geo(Mbinvp,tie) $y_vdd_top
+via1 [expr {$x_inverter - 0.3}] $geo(Mbinvn,tie)
+rect m2 [expr {$x_inverter - 2.6}] [expr {$geo(Mbinvn,tie) - 0.16}] [expr {$x_inverter - 0.17}] [expr {$geo(Mbinvn,tie) + 0.16}]
+rect m3 [expr {$x_inverter - 2.7}] [expr {$geo(Mbinvn,tie) - 0.24}] [expr {$x_inverter - 2.3}] [expr {$y_vss_top + 0.24}]
+via2 [expr {$x_inverter - 2.5}] $geo(Mbinvn,tie)
+via2 [expr {$x_inverter - 2.5}] $y_vss_top
 
 # Vote filters at the right edge, each switch beside its plate
 puts "drawing the vote filters"

@@ -517,6 +517,140 @@ landing $x_spine [expr {$y_tail + 5.63}]
 landing $x_spine [expr {$y_stage - 4.63}]
 riser $x_spine 1.0 [expr {$y_stage - 4.63}]
 
+# Column left of the signal path: input clamps, output floors and their bias
+puts "drawing the clamps and floors"
+set x_clamp -12.0
+set y_clamp_p 22.0
+set y_clamp_n 41.0
+set x_clq -23.0
+set x_cclq -16.5
+set x_body [expr {$x_cclq - 14.93}]
+set y_cclq 62.2
+
+# Extend the rails over the column
+rect m2 -32.0 0.0 0.0 2.0
+rect m2 -32.0 $y_vdd [expr {$x_centre - 8.6}] [expr {$y_vdd + 2.0}]
+
+# Place the clamps, Mclp under the inp rail and Mcln over the inn rail
+mos Mclp pfet $x_clamp $y_clamp_p 10 0.3 30
+mos Mcln pfet $x_clamp $y_clamp_n 10 0.3 30
+strap Mclp 0 [expr {$y_clamp_p + 4.0}] 1.0
+strap Mclp 1 [expr {$y_clamp_p - 3.6}]
+strap Mcln 0 [expr {$y_clamp_n + 4.0}]
+strap Mcln 1 [expr {$y_clamp_n - 3.6}]
+gate Mclp 15.0
+gate Mcln 34.2
+
+# Take inp and inn from the pair's upper rails to the clamp sources
+rect m2 -2.64 [expr {$y_pair + 6.05}] [expr {$pair_left - 0.9}] [expr {$y_pair + 6.45}]
+riser -2.5 [expr {$y_clamp_p + 4.0}] [expr {$y_pair + 6.25}]
+rect m2 -3.8 [expr {$y_pair + 6.75}] [expr {$pair_left + $pair_pitch - 0.2}] [expr {$y_pair + 7.15}]
+riser -3.6 [expr {$y_pair + 6.95}] [expr {$y_clamp_n + 4.0}]
+
+# Drop both clamp drains to vss
+riser -20.0 1.0 [expr {$y_clamp_p - 3.6}]
+riser -20.0 [expr {$y_clamp_p - 3.6}] [expr {$y_clamp_n - 3.6}]
+
+# Tie the clamp wells to vdd through a riser on the column's far side
+foreach y [list $geo(Mclp,tie) $geo(Mcln,tie)] {
+    via1 -20.8 $y
+    rect m2 [expr {$x_body - 0.2}] [expr {$y - 0.16}] -20.67 [expr {$y + 0.16}]
+    via2 $x_body $y
+}
+
+# Place the clamp bias sink under Mclp, its gate on ibias
+mos Mclsink nfet -17.0 5.8 8 8 2
+tie_columns Mclsink 0
+strap Mclsink 1 7.0 -6.1
+gate Mclsink 11.0
+stack -17.0 11.0 4
+via1 -22.0 $geo(Mclsink,tie)
+
+# Join clq from Mclsink up the column to both clamp gates
+riser $x_clq 7.0 15.0
+riser $x_clq 15.0 [expr {$y_clamp_n - 6.8}]
+rect m2 $x_clq [expr {15.0 - 0.16}] [expr {$x_clamp + 0.13}] [expr {15.0 + 0.16}]
+rect m2 $x_clq [expr {$y_clamp_n - 6.96}] [expr {$x_clamp + 0.13}] [expr {$y_clamp_n - 6.64}]
+
+# Bring ibias from the Mbias drain along the bottom on metal 4
+via1 $x_bias 11.0 4.0
+stack $x_bias 11.0 4
+rect m4 -17.2 12.0 [expr {$x_bias + 0.2}] 12.4
+
+# Place Cclq, top plate on clq and bottom plate on vdd
+capacitor Cclq $x_cclq $y_cclq 30
+set y_cap_low [expr {$y_cclq - 14.6}]
+set y_cap_high [expr {$y_cclq + 14.6}]
+via3 $x_clq [expr {$y_clamp_n + 3.2}]
+rect m3 [expr {$x_clq - 0.2}] [expr {$y_clamp_n - 6.8}] [expr {$x_clq + 0.2}] [expr {$y_clamp_n + 3.4}]
+rect m4 [expr {$x_clq - 0.2}] [expr {$y_clamp_n + 3.0}] [expr {$x_cclq + 0.27}] [expr {$y_clamp_n + 3.4}]
+rect m4 [expr {$x_cclq - 0.13}] [expr {$y_clamp_n + 3.0}] [expr {$x_cclq + 0.27}] $y_cap_low
+rect m3 [expr {$x_body - 0.2}] $geo(Mclp,tie) [expr {$x_body + 0.2}] [expr {$y_cclq - 15.1}]
+rect m3 [expr {$x_body - 0.2}] [expr {$y_cclq + 14.7}] [expr {$x_body + 0.2}] [expr {$y_vdd + 1.0}]
+via2 $x_body [expr {$y_vdd + 1.0}]
+
+# Place the clamp replica and the floor replica's source under the vdd rail
+mos Mclrep pfet $x_cclq 85.0 10 0.3 1
+mos Mflsrc pfet [expr {$x_cclq + 3.8}] 85.0 5 0.3 1
+tie_columns Mclrep 0
+tie_columns Mflsrc 0
+foreach name {Mclrep Mflsrc} {
+    via1 [expr {$geo($name,x) - 0.3}] $geo($name,tie)
+    rect m2 [expr {$geo($name,x) - 0.43}] $geo($name,tie) [expr {$geo($name,x) - 0.17}] [expr {$y_vdd + 0.1}]
+}
+strap Mclrep 1 81.0 3.7
+gate Mclrep 78.6
+gate Mflsrc 81.0
+rect m2 [expr {$x_cclq - 0.14}] 78.44 [expr {[col Mclrep 1] + 0.13}] 81.0
+
+# Join the clamp replica to Cclq's top plate
+via2 $x_cclq 79.25
+via3 $x_cclq 79.85
+rect m3 [expr {$x_cclq - 0.2}] 79.06 [expr {$x_cclq + 0.2}] 80.06
+rect m4 [expr {$x_cclq - 0.2}] $y_cap_high [expr {$x_cclq + 0.2}] 80.06
+
+# Take vfl from Mflsrc over to the floors
+strap Mflsrc 1 86.5 12.7
+riser 0.5 74.0 86.5
+
+# Place the floor followers in the corner over the column, drains to vdd
+mos Mflp nfet 8.0 66.0 10 0.3 8
+mos Mfln nfet 15.0 64.5 10 0.3 8
+strap Mflp 0 61.5
+strap Mflp 1 69.8
+strap Mfln 0 59.6
+strap Mfln 1 68.6
+gate Mflp 74.0
+gate Mfln 74.0
+riser [col Mflp 7] 69.8 [expr {$y_vdd + 1.0}]
+riser [col Mfln 7] 68.6 [expr {$y_vdd + 1.0}]
+
+# Place the floor replica Mflrep over Mflbase, both diodes
+mos Mflrep nfet 2.5 66.0 10 0.3 1
+mos Mflbase nfet 2.5 57.8 2.2 0.25 1
+strap Mflrep 1 70.0
+gate Mflrep 74.0 [col Mflrep 1]
+rect m2 [expr {[col Mflrep 1] - 0.13}] 70.0 [expr {[col Mflrep 1] + 0.13}] 74.16
+rect m2 0.5 73.84 [expr {[col Mfln 4] + 0.13}] 74.16
+strap Mflrep 0 61.9
+tie_columns Mflbase 0
+strap Mflbase 1 58.2
+gate Mflbase 58.2 [col Mflbase 1]
+rect m2 [expr {[col Mflrep 0] - 0.13}] 58.04 [expr {[col Mflbase 1] + 0.13}] 58.36
+rect m2 [expr {[col Mflrep 0] - 0.13}] 58.2 [expr {[col Mflrep 0] + 0.13}] 61.9
+
+# Tie Mflbase's source to the vss rail by metal
+via1 3.0 $geo(Mflbase,tie)
+rect m2 2.86 [expr {$geo(Mflbase,tie) - 0.7}] 3.14 [expr {$geo(Mflbase,tie) + 0.16}]
+riser 3.0 1.0 [expr {$geo(Mflbase,tie) - 0.5}]
+
+# Extend outp on metal 4 and outn up to metal 4 to the floor sources
+rect m4 7.5 [expr {$y_load + 3.5}] [expr {$x_centre - 2.4}] [expr {$y_load + 4.1}]
+stack [col Mflp 4] 61.5 4
+via3 [expr {$x_centre + 10.0}] [expr {$y_load + 1.7}]
+rect m4 [col Mfln 4] [expr {$y_load + 1.45}] [expr {$x_centre + 10.2}] [expr {$y_load + 1.95}]
+stack [col Mfln 4] 59.6 4
+
 # Label the ports on metal
 port_label vdd m2 [expr {$x_centre - 8.0}] $y_vdd [expr {$x_centre - 6.0}] [expr {$y_vdd + 2.0}]
 port_label vss m2 1.0 0.0 3.0 2.0

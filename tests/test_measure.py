@@ -299,6 +299,73 @@ def test_overload_fails_when_the_echo_comes_before_done(tmp_path):
         measure.overload(measure.read_wrdata(path), VDD, 10.5)
 
 
+def echo_train(recoveries, pulse_edges, peaks, low=0.9):
+    """Three echoes at 10.5, 12 and 13.5 us after done at 9.8 us, each with its
+    own recovery tail (V above the baseline 1 us later), stop edges and input peak."""
+    starts = [10.5e-6, 12.0e-6, 13.5e-6]
+    times = grid(14.6e-6, 1e-9)
+
+    def drive(t):
+        value = -0.03
+        for start, tail in zip(starts, recoveries):
+            if t >= start:
+                value += tail
+        return value
+
+    def node(t):
+        for start, peak in zip(starts, peaks):
+            if start <= t < start + 20e-9:
+                return peak
+        return low if t >= 9.8e-6 else 0.2
+
+    edges = [start + offset for start, offsets in zip(starts, pulse_edges) for offset in offsets]
+    return starts, channel(times, 9.8e-6, edges, drive, node)
+
+
+def test_echoes_count_each_echo_and_take_the_worst(tmp_path):
+    starts, rows = echo_train([0.001, 0.004, 0.002], [[5e-9, 60e-9], [5e-9, 50e-9, 120e-9, 170e-9], [4e-9, 300e-9]],
+                              [1.0, 1.95, 1.4])
+    path = write(tmp_path / "echoes.dat", NAMES + ["v(in)"], rows)
+    figures = measure.echoes(measure.read_wrdata(path), VDD, [t * 1e6 for t in starts], ["a", "b", "c"])
+    assert [figures["pulses_a"], figures["pulses_b"], figures["pulses_c"]] == [1, 2, 1]
+    assert figures["stop_pulses_min"] == 1
+    assert figures["stop_pulses_max"] == 2
+    assert figures["recovery_b_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["recovery_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["in_peak_v"] == pytest.approx(1.95)
+    assert figures["in_over_vdd_mv"] == pytest.approx(150.0, abs=0.01)
+    assert figures["in_low_v"] == pytest.approx(0.9)
+
+
+def test_echoes_worst_does_not_depend_on_order(tmp_path):
+    starts, rows = echo_train([0.004, 0.001, 0.002], [[5e-9, 60e-9]] * 3, [1.95, 1.0, 1.4], low=-0.1)
+    path = write(tmp_path / "echoes.dat", NAMES + ["v(in)"], rows)
+    figures = measure.echoes(measure.read_wrdata(path), VDD, [t * 1e6 for t in starts], ["a", "b", "c"])
+    assert figures["stop_pulses_min"] == figures["stop_pulses_max"] == 1
+    assert figures["recovery_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["in_peak_v"] == pytest.approx(1.95)
+    assert figures["in_low_v"] == pytest.approx(-0.1)
+
+
+def test_echoes_fail_on_a_bad_train(tmp_path):
+    starts, rows = echo_train([0.0] * 3, [[5e-9, 60e-9]] * 3, [1.0] * 3)
+    path = write(tmp_path / "echoes.dat", NAMES + ["v(in)"], rows)
+    data = measure.read_wrdata(path)
+    with pytest.raises(measure.MeasureError):
+        measure.echoes(data, VDD, [t * 1e6 for t in starts], ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.echoes(data, VDD, [10.5, 11.0, 13.5], ["a", "b", "c"])
+    with pytest.raises(measure.MeasureError):
+        measure.echoes(data, VDD, [9.9, 12.0, 13.5], ["a", "b", "c"])
+
+
+def test_echoes_need_the_input_column(tmp_path):
+    starts, rows = echo_train([0.0] * 3, [[5e-9, 60e-9]] * 3, [1.0] * 3)
+    path = write(tmp_path / "echoes.dat", NAMES + ["v(dummy)"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.echoes(measure.read_wrdata(path), VDD, [t * 1e6 for t in starts], ["a", "b", "c"])
+
+
 @pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat"])
 def test_damaged_files_fail(name):
     with pytest.raises(measure.MeasureError):

@@ -8,9 +8,8 @@ input-referred noise below 10 nA rms. At every reset it trims its own offset
 with a successive-approximation search, down to a 1.62 V supply.
 
 The channel is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1, with two native nfet_03v3_nvt switches in the
-post-amplifier, and the calibration logic is synthesisable
-SystemVerilog. Every block is designed on transistors and simulated at the
+res_high_po and cap_mim_m3_1 alone (`tests/test_devices.py` checks every
+cell), and the calibration logic is synthesisable SystemVerilog. Every block is designed on transistors and simulated at the
 specification's corners. All five blocks are drawn by Magic scripts from the
 kit's device generators, and every channel row simulates their extracted
 netlists. The TIA's feedback network and the wiring between the blocks are
@@ -56,8 +55,8 @@ those netlists. `make layout-picture` draws `doc/BLOCK_layout.png`.
 
 | Block | Script | Matching | Area (um2) |
 |---|---|---|---|
-| tia_core | layout/tia_core.tcl | input pair and cascodes ABBA in five-finger units with dummies, tail under the pair's centre | 14,237 |
-| postamp | layout/postamp.tcl | both pairs ABBA between dummies; Ccal 20 MIM units a side, columns ABBA ABBA, cal switches under the array; each stage's resistors mirrored about its Rdeg; the two Rs bypass devices side by side beside Rs | 86,673 |
+| tia_core | layout/tia_core.tcl | input pair and cascodes ABBA in five-finger units with dummies, tail under the pair's centre; input clamps, output floors and their replicas in a column on the left | 17,315 |
+| postamp | layout/postamp.tcl | both pairs ABBA between dummies; Ccal 20 MIM units a side, columns ABBA ABBA, cal switches under the array; each stage's resistors mirrored about its Rdeg; the two Rs bypass pfets, each in a well of its own, and their inverter beside Rs | 86,673 |
 | idac6 | layout/idac6.tcl | 155 units of 2 by 8 um in one point-symmetric 16 by 10 array with a dummy ring; half and quarter units as two and four units in series | 11,129 |
 | comparator | layout/comparator.tcl | first pair ABBA, the rest symmetric | 5,030 |
 | bias | layout/bias.tcl | reference and copy ABBA ABBA between dummies; each output on two rows, mirrored about the reference diode | 2,904 |
@@ -80,9 +79,9 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 | Cell | File | Contents |
 |---|---|---|
 | bias | cells/bias.spice, layout/bias.tcl | mirror tree from the 10 uA reference, one output a block; drawn |
-| tia_core | cells/tia_core.spice, layout/tia_core.tcl | cascoded NMOS input pair, second stage, input common-mode loop; drawn |
+| tia_core | cells/tia_core.spice, layout/tia_core.tcl | cascoded NMOS input pair, second stage, input common-mode loop, replica-biased input clamps and output floors; drawn |
 | tia | cells/tia.spice | tia_core with Rf = 100 kOhm and Cf on each side, 3.5 pF dummy input |
-| postamp | cells/postamp.spice, layout/postamp.tcl | Rs with switched Ccal and a native-nfet bypass for the start wait, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages; drawn |
+| postamp | cells/postamp.spice, layout/postamp.tcl | Rs with switched Ccal and a pfet bypass for the start wait, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages; drawn |
 | idac6 | cells/idac6.spice, layout/idac6.tcl | 6-bit binary current-steering DAC with a half unit and a quarter unit, used for trim and threshold; drawn |
 | comparator | cells/comparator.spice, layout/comparator.tcl | three resistively loaded stages, differential-to-CMOS stage, inverter; drawn |
 | pukari | cells/pukari.spice | the channel |
@@ -93,28 +92,38 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 
 These figures come from the run of `make signoff` made on 2026-12-23 on the
 cells, layout, model, logic and benches of this release. It ran `signoff
-run` on the six configurations in `signoff/`. Every verdict was
-`SIGNOFF PASS`: the channel met all 29 rows and its three goals and caught
-its three planted faults, and each drawn block met its row. That run also
-held a fourth fault, the bypass pin wired to vss, which msb_drift_samples
-caught and which CI leaves out for its run time (`doc/failures.rst`,
-Start-up margin). The table of
-every row, with its worst value, corner and source, is
+run` on the six configurations in `signoff/`. Each drawn block's verdict was
+`SIGNOFF PASS`. The channel met every row but the two supply-step rows, met
+its three goals and caught its three planted faults; with those two rows in
+`signoff/pending` its verdict is `SIGNOFF OPEN`, which is not a sign-off.
+The table of every row, with its worst value, corner and source, is
 `doc/results_table.rst` in the datasheet, written from that run by `make
 plots`.
 
 Every channel row simulates all five blocks extracted (capacitance only).
 Over tt, ss_cold, ss_hot and ff_cold the transimpedance was 1193 to
-1688 kOhm, the bandwidth 13.3 to 17.3 MHz, the input-referred noise 4.50 to
-5.92 nA rms, the vote noise with cal high 1.33 to 1.44 mV and the power
-6.50 mW at tt. The comparator input settled from power-up within 1.50 us of
+1688 kOhm, the bandwidth 13.2 to 17.3 MHz, the input-referred noise 4.54 to
+5.97 nA rms, the vote noise with cal high 1.33 to 1.44 mV and the power
+6.53 mW at tt. The comparator input settled from power-up within 1.54 us of
 the supply ramp (ss_hot), and calibration ended 8.93 us after reset release.
 Over 40 mismatch samples at each slow corner the transient trim with no
-input current left at most 1.62 mV (ss_cold sample 30) and the DC search at
-most 1.60 mV (ss_cold sample 23). The model's bandwidth was within 0.16 to
-1.81 % of the transistors'. The goals read 108.8 mV for offset_cover_mv,
-24.8 % for startup_comparator_margin_pct and 10.7 % for
-calibration_time_margin_pct.
+input current left at most 2.37 mV and the DC search at most 1.59 mV. The
+model's bandwidth was within 0.09 to 1.37 % of the transistors'. The goals
+read 101.3 mV for offset_cover_mv, 22.9 % for startup_comparator_margin_pct
+and 10.7 % for calibration_time_margin_pct.
+
+Echoes of 200 nA, 20 uA, 100 uA, 300 uA and 1 mA each gave one stop pulse at
+every corner, the input peaked at most 0.107 V over the supply (ss_hot) and
+the comparator input was back within 0.014 mV of its baseline 1 us after
+each echo. The TIA core drew at most 1.05 pA from either input at idle, and
+3.8 pA at ff, 85 C. A supply step of 0.18 V in 10 ns moved the comparator
+input by 11.2 mV at tt with no stop, but by 194 to 243 mV with one or two
+false stops at ss_cold, ss_hot and ff_cold (`doc/failures.rst`, Supply step
+through the drawn blocks).
+
+The die record, the 200-sample record and the crossings below were made
+before the input clamps, output floors and pfet bypass, and were not run
+again on this release.
 
 The five block rows (postamp_gain, idac6_dnl, comparator_delay,
 bias_accuracy and tia_core_phase_margin) close the same table.
@@ -260,7 +269,11 @@ and bypass dropped when the logic drops it, so that the settling after the
 ramp is seen without the trials' own steps. The detect and
 overload benches include `benches/threshold.inc`, which steps the threshold
 code up from an estimate to the smallest code whose shift is at least five
-times the run's own noise. The DC searches of the trim_search and offset
+times the run's own noise. The echoes bench drives five echoes from 200 nA to 1 mA after calibration,
+2.5 us apart, and the supply_step bench steps the supply by 0.18 V towards
+the middle of its range and back; both take their threshold the same way.
+The tia_leak bench reaches the TIA core's inputs through 0 V sources and
+prints what each input gives to the core at idle. The DC searches of the trim_search and offset
 benches include `benches/flip.inc`, which finds the input current that flips
 stop.
 
@@ -301,11 +314,15 @@ transistors, 85 C and low passives, against its 6 nA. The binding noise row
 ## Pending
 
 Every row that is not met, and every part of the specification not yet
-built, stands in `signoff/pending`, which CI prints. In this release it is
-empty. Both start-up goals of `signoff/pukari.toml` are met: calibration ends
-8.93 us after reset release, 10.7 % inside its 10 us limit, and the
-comparator input settles within 1.50 us of the supply ramp, 24.8 % inside
-the 2.0 us startup_comparator limit (`doc/failures.rst`, Start-up margin).
+built, stands in `signoff/pending`, which CI prints. In this release it
+holds the two supply-step rows (supply_step_pulses and
+supply_step_excursion), the faults of the review of the drawn blocks that
+concern the layouts' wiring, rings and pins (D1 to D4, D7 and P5), and the
+specification's walk compensation and transient-recording mode, which are
+not built yet. Both start-up goals of `signoff/pukari.toml` are met:
+calibration ends 8.93 us after reset release, 10.7 % inside its 10 us limit,
+and the comparator input settles within 1.54 us of the supply ramp, 22.9 %
+inside the 2.0 us startup_comparator limit.
 
 The design review of the plan, of the first cut and of the drawn blocks, with the run that covers
 each finding, is in `doc/design_review.rst`, and the failures met while
