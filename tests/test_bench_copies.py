@@ -19,12 +19,24 @@ def device_lines(path):
     return found
 
 
-def test_stability_bench_repeats_the_feedback_network():
+def test_stability_and_leakage_benches_repeat_the_feedback_network():
     cell = device_lines("cells/tia.spice")
-    bench = device_lines("benches/stability.sp")
     assert sorted(cell) == sorted(DEVICES), "tia.spice lacks a feedback device"
-    for name in DEVICES:
-        assert bench.get(name) == cell[name], f"{name} differs between tia.spice and stability.sp"
+    for deck in ("benches/stability.sp", "benches/blocks/tia_leak.sp"):
+        print("comparing", deck, "with cells/tia.spice")
+        bench = device_lines(deck)
+        for name in DEVICES:
+            assert bench.get(name) == cell[name], f"{name} differs between tia.spice and {deck}"
+
+
+def test_supply_step_keeps_the_supply_ramp():
+    """The supply step bench rewrites the supply's PWL, so its ramp must stay that of channel_core.inc."""
+    with open(os.path.join(ROOT, "benches/channel_core.inc")) as handle:
+        ramp = re.search(r"^\.param t_supply=(\S+)$", handle.read(), re.M)
+    with open(os.path.join(ROOT, "benches/supply_step.sp")) as handle:
+        rewritten = re.search(r"^alter @vdd\[pwl\] = \[ 0 0 (\S+) ", handle.read(), re.M)
+    assert ramp and rewritten, "supply ramp not found"
+    assert rewritten.group(1) == ramp.group(1)
 
 
 def bench_clock():

@@ -4,35 +4,36 @@ TIA input leakage and capacitance at idle
 * made here too. At idle the input clamps are off, and what the core draws from
 * each input is their leakage together with the junctions of the input wiring.
 
-Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdd vdd vss {vdd}
 Ibias vdd ib 10u
 
 * Drive the APD model and pad with a small-signal current only
-Iin 0 in dc 0 ac 1
-Capd in 0 1.7p
-Cpad in 0 1.8p
+Iin vss in dc 0 ac 1
+Capd in vss 1.7p
+Cpad in vss 1.8p
 
 * Reach the core's inputs through the ammeters
 Vleakp in inp 0
 Vleakn dummy inn 0
-Xcore vdd 0 inp inn outp outn ib tia_core
+Xcore vdd vss inp inn outp outn ib tia_core
 
 * Copy the feedback network of tia
-XRfp in outn 0 sky130_fd_pr__res_high_po w=1 l=306
+XRfp in outn vss sky130_fd_pr__res_high_po w=1 l=306
 XCfp in outn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XRfn dummy outp 0 sky130_fd_pr__res_high_po w=1 l=306
+XRfn dummy outp vss sky130_fd_pr__res_high_po w=1 l=306
 XCfn dummy outp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCdummy dummy 0 sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
-Cwin in 0 15f
-Cwdummy dummy 0 15f
-Cwoutp outp 0 10f
-Cwoutn outn 0 10f
+XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
+Cwin in vss 15f
+Cwdummy dummy vss 15f
+Cwoutp outp vss 10f
+Cwoutn outn vss 10f
 
 * Load the outputs with the post-amplifier, calibration switch open
-Vddpost vddpost 0 {vdd}
+Vddpost vddpost vss {vdd}
 Ipost vddpost ibpost 10u
-Rcal cal 0 1k
-Xpost vddpost 0 outp outn postp postn midp midn cal 0 ibpost postamp
+Rcal cal vss 1k
+Xpost vddpost vss outp outn postp postn midp midn cal vss ibpost postamp
 
 .control
 set num_threads=1
