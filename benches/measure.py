@@ -89,24 +89,33 @@ def power(data, vdd, window_us):
     return {"power_mw": -current * vdd * 1e3, "supply_ma": -current * 1e3}
 
 
+def done_before(data, vdd, moment, what):
+    """Time at which done rose, which must lie at least 0.2 us before the moment."""
+    finished = done_time(data, vdd)
+    if finished >= moment - 0.2e-6:
+        raise MeasureError(f"calibration had not finished before {what} and its baseline")
+    return finished
+
+
+def change_after(time, values, start):
+    """Change from the mean over the 150 ns before start to the value 1 us after it."""
+    before = mean_between(time, values, start - 0.2e-6, start - 0.05e-6)
+    return value_at(time, values, start + 1e-6) - before
+
+
 def overload(data, vdd, echo_us):
     """Stop pulses of the large echo and the recovery 1 us after it."""
     time = column(data, "time")
     echo = echo_us * 1e-6
-    if done_time(data, vdd) >= echo - 0.2e-6:
-        raise MeasureError("calibration had not finished before the echo and its baseline")
+    done_before(data, vdd, echo, "the echo")
     drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
     common = column(data, "in_cm")
-    before = mean_between(time, drive, echo - 0.2e-6, echo - 0.05e-6)
-    after = value_at(time, drive, echo + 1e-6)
-    common_before = mean_between(time, common, echo - 0.2e-6, echo - 0.05e-6)
-    common_after = value_at(time, common, echo + 1e-6)
     pulses = crossings(time, column(data, "v(stop)"), vdd / 2, start=echo - 0.05e-6)
     return {
         "stop_pulses": len(pulses),
-        "recovery_mv": abs(after - before) * 1e3,
-        "in_cm_mv": common_after * 1e3,
-        "in_cm_shift_mv": (common_after - common_before) * 1e3,
+        "recovery_mv": abs(change_after(time, drive, echo)) * 1e3,
+        "in_cm_mv": value_at(time, common, echo + 1e-6) * 1e3,
+        "in_cm_shift_mv": change_after(time, common, echo) * 1e3,
     }
 
 
@@ -123,9 +132,7 @@ def echoes(data, vdd, echo_us, labels):
     if any(later - earlier < 1.05e-6 for earlier, later in zip(starts, starts[1:])):
         raise MeasureError("echoes must be at least 1.05 us apart and in order")
     time = column(data, "time")
-    finished = done_time(data, vdd)
-    if finished >= starts[0] - 0.2e-6:
-        raise MeasureError("calibration had not finished before the first echo and its baseline")
+    finished = done_before(data, vdd, starts[0], "the first echo")
     stop = column(data, "v(stop)")
     drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
     node = column(data, "v(in)")
@@ -135,10 +142,8 @@ def echoes(data, vdd, echo_us, labels):
     for index, (start, label) in enumerate(zip(starts, labels)):
         end = starts[index + 1] - 0.05e-6 if index + 1 < len(starts) else time[-1]
         pulses = crossings(time, stop, vdd / 2, start=start - 0.05e-6, stop=end)
-        before = mean_between(time, drive, start - 0.2e-6, start - 0.05e-6)
-        after = value_at(time, drive, start + 1e-6)
         counts.append(len(pulses))
-        recoveries.append(abs(after - before) * 1e3)
+        recoveries.append(abs(change_after(time, drive, start)) * 1e3)
         figures[f"pulses_{label}"] = len(pulses)
         figures[f"recovery_{label}_mv"] = recoveries[-1]
     settled = [v for t, v in zip(time, node) if t >= finished]
@@ -165,9 +170,7 @@ def supply_step(data, vdd, step_us, back_us):
     back = back_us * 1e-6
     if not step + 0.3e-6 < back < time[-1] - 0.5e-6:
         raise MeasureError("the return must come at least 0.3 us after the step and 0.5 us before the end")
-    finished = done_time(data, vdd)
-    if finished >= step - 0.3e-6:
-        raise MeasureError("calibration had not finished before the step and its baseline")
+    finished = done_before(data, vdd, step - 0.1e-6, "the step")
     drive = differential(data, "v(xdut.cmp_p)", "v(xdut.cmp_n)")
     baseline = mean_between(time, drive, step - 0.3e-6, step - 0.05e-6)
     after = [value - baseline for moment, value in zip(time, drive) if moment >= step]
