@@ -598,3 +598,16 @@ and pad at those cap corners, turns the input's common-mode move into a
 differential one: 18 mV at the TIA outputs. With the APD model scaled by
 the MIM's corner the move at ss_cold falls to 45 mV with no stop
 (schematic). Both supply-step rows stay pending.
+
+A done output that never rose
+-----------------------------
+
+In one clean-clone CI run of this release, the detect bench at ss_hot, mismatch
+sample 1, saw done stay at 0 V for the whole run. The comparator's stop edges
+matched the same sample in an earlier run to the nanosecond, and the 200 nA
+echo after calibration fired as usual, so the logic had loaded the threshold,
+which it does one cycle before done rises. Only the co-simulated done output
+stayed low. The same sample passed in the ``make signoff`` run and in the
+clean-clone run before it, and the cause has not been found. The run's data
+file had 14,314 rows against 14,318 in the passing run, so the two runs did
+not take the same time steps from the same deck.
