@@ -15,10 +15,26 @@ all: rtl model extract
 # calibration logic for d_cosim, through Verilator
 rtl: $(BUILD)/rtl/pukari_cal_cosim.so
 
+# The installed shim frees its VerilatedContext on leaving Cosim_setup, so the
+# model's eval reads freed memory and an output can stay stuck at random. Build
+# from a copy that keeps the context for the model's life.
+SHIM_SOURCE := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+SHIM := $(BUILD)/rtl/shim
+
 $(BUILD)/rtl/pukari_cal_cosim.so: rtl/pukari_cal_cosim.v rtl/pukari_cal.sv
-	rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
-	cd $(BUILD)/rtl && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	rm -rf $(BUILD)/rtl && mkdir -p $(SHIM)
+	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+	    $(SHIM_SOURCE)/verilator_shim.cpp > $(SHIM)/verilator_shim.cpp
+	grep -q 'VerilatedContext \*contextp = new VerilatedContext;' $(SHIM)/verilator_shim.cpp
+	grep -q 'new Vlng{contextp}' $(SHIM)/verilator_shim.cpp
+	! grep -q 'unique_ptr' $(SHIM)/verilator_shim.cpp
+	cp $(SHIM_SOURCE)/verilator_main.cpp $(SHIM)/
+	ln -s $(SHIM_SOURCE)/ngspice $(SHIM)/ngspice
+	echo "setcs sourcepath = ( $(abspath $(SHIM)) \$$sourcepath )" > $(SHIM)/.spiceinit
+	cd $(BUILD)/rtl && SPICE_USERINIT_DIR=$(abspath $(SHIM)) ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/rtl/vlnggen.log; exit 1; }
+	grep -q '$(abspath $(SHIM))/verilator_shim.cpp' $(BUILD)/rtl/pukari_cal_cosim_obj_dir/verilator_shim.d
 
 # channel model, compiled from its Verilog-A source by OpenVAF
 model: $(BUILD)/model/pukari_channel.osdi

@@ -503,14 +503,26 @@ def build_variant(folder, root, wait):
     build.mkdir()
     top = root / "rtl" / "pukari_cal_cosim.v"
 
+    # use the shim copy that make rtl prepares, which keeps its VerilatedContext
+    shim = root / "build" / "rtl" / "shim"
+    if not (shim / ".spiceinit").is_file() or not (shim / "verilator_shim.cpp").is_file():
+        raise BenchError(f"no co-simulation shim in {shim}; run make rtl first")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(shim))
+
     # put -- ahead of vlnggen, or ngspice takes -G for an option of its own
     command = ["ngspice", "--", "vlnggen", f"-GWAIT_CYCLES={wait}", str(top),
                str(root / "rtl" / "pukari_cal.sv")]
     with open(build / "vlnggen.log", "w") as log:
-        result = subprocess.run(command, cwd=build, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=build, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
     library = build / "pukari_cal_cosim.so"
     if result.returncode != 0 or not library.is_file():
         raise BenchError(f"vlnggen did not build {library}, see {build / 'vlnggen.log'}")
+
+    # check that the shim compiled is the project's copy
+    depends = build / "pukari_cal_cosim_obj_dir" / "verilator_shim.d"
+    if not depends.is_file() or str(shim / "verilator_shim.cpp") not in depends.read_text():
+        raise BenchError(f"{library} was not built from {shim / 'verilator_shim.cpp'}")
     return library
 
 

@@ -602,12 +602,20 @@ the MIM's corner the move at ss_cold falls to 45 mV with no stop
 A done output that never rose
 -----------------------------
 
-In one clean-clone CI run of this release, the detect bench at ss_hot, mismatch
-sample 1, saw done stay at 0 V for the whole run. The comparator's stop edges
-matched the same sample in an earlier run to the nanosecond, and the 200 nA
-echo after calibration fired as usual, so the logic had loaded the threshold,
-which it does one cycle before done rises. Only the co-simulated done output
-stayed low. The same sample passed in the ``make signoff`` run and in the
-clean-clone run before it, and the cause has not been found. The run's data
-file had 14,314 rows against 14,318 in the passing run, so the two runs did
-not take the same time steps from the same deck.
+In one clean-clone CI run, the detect bench at ss_hot, mismatch sample 1, saw
+done stay at 0 V for the whole run, and a later ``make all`` did the same at
+tt, sample 26. The comparator's stop edges and the comparator input matched a
+passing run of the same deck to the last digit, and the logic had loaded the
+threshold, which it does one cycle before done rises. Only the co-simulated
+done output stayed low.
+
+The same deck passed or failed depending on its folder's path and on the length
+of its save lines, while repeated runs in one folder always agreed. The cause is
+the shim that ``vlnggen`` compiles into the logic's shared library. Its set-up
+function holds the ``VerilatedContext`` in a ``std::unique_ptr`` that is freed
+when the function returns, so every ``eval`` of the model reads freed memory,
+and what it finds there depends on the heap's layout. The Makefile now builds
+the library from a copy of the installed shim in which the context lives as
+long as the model, and checks that the copy is the one compiled. With that
+library the failing tt deck, rerun in its own folder, raised done at 9.926 us
+like the passing runs.
