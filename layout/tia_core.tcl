@@ -532,24 +532,28 @@ rect m2 -32.0 0.0 0.0 2.0
 rect m2 -32.0 $y_vdd [expr {$x_centre - 8.6}] [expr {$y_vdd + 2.0}]
 
 # Place the clamps, Mclp under the inp rail and Mcln over the inn rail
+# The input straps lie on the clamps' lower side, away from Cclq, and inn rises
+# beside Mcln rather than over its gates, so that both inputs couple to the
+# supply and clq alike (to 0.04 fF). A difference there turns a supply step into
+# a differential output of dC/Cf times the step, 7.5 mV a femtofarad for 0.18 V.
 mos Mclp pfet $x_clamp $y_clamp_p 10 0.3 30
 mos Mcln pfet $x_clamp $y_clamp_n 10 0.3 30
-strap Mclp 0 [expr {$y_clamp_p + 4.0}] 1.0
-strap Mclp 1 [expr {$y_clamp_p - 3.6}]
-strap Mcln 0 [expr {$y_clamp_n + 4.0}]
-strap Mcln 1 [expr {$y_clamp_n - 3.6}]
+strap Mclp 0 [expr {$y_clamp_p - 3.6}] 1.0
+strap Mclp 1 [expr {$y_clamp_p + 4.0}]
+strap Mcln 0 [expr {$y_clamp_n - 3.6}] 2.1
+strap Mcln 1 [expr {$y_clamp_n + 4.0}]
 gate Mclp 15.0
 gate Mcln 34.2
 
 # Take inp and inn from the pair's upper rails to the clamp sources
 rect m2 -2.64 [expr {$y_pair + 6.05}] [expr {$pair_left - 0.9}] [expr {$y_pair + 6.45}]
-riser -2.5 [expr {$y_clamp_p + 4.0}] [expr {$y_pair + 6.25}]
-rect m2 -3.8 [expr {$y_pair + 6.75}] [expr {$pair_left + $pair_pitch - 0.2}] [expr {$y_pair + 7.15}]
-riser -3.6 [expr {$y_pair + 6.95}] [expr {$y_clamp_n + 4.0}]
+riser -2.5 [expr {$y_clamp_p - 3.6}] [expr {$y_pair + 6.25}]
+rect m2 -1.6 [expr {$y_pair + 6.75}] [expr {$pair_left + $pair_pitch - 0.2}] [expr {$y_pair + 7.15}]
+riser -1.4 [expr {$y_pair + 6.95}] [expr {$y_clamp_n - 3.6}]
 
 # Drop both clamp drains to vss
-riser -20.0 1.0 [expr {$y_clamp_p - 3.6}]
-riser -20.0 [expr {$y_clamp_p - 3.6}] [expr {$y_clamp_n - 3.6}]
+riser -20.0 1.0 [expr {$y_clamp_p + 4.0}]
+riser -20.0 [expr {$y_clamp_p + 4.0}] [expr {$y_clamp_n + 4.0}]
 
 # Tie the clamp wells to vdd through a riser on the column's far side
 foreach y [list $geo(Mclp,tie) $geo(Mcln,tie)] {
