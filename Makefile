@@ -7,6 +7,12 @@ BENCH ?= detect
 CORNER ?= tt
 BUILD := build
 
+# ngspice's digital code models read heap memory they never set (valgrind shows
+# it in digital.cm), and a d_cosim output such as done could then be lost
+# depending on the deck's memory layout. A fixed malloc fill pattern makes each
+# run repeat exactly.
+export MALLOC_PERTURB_ := 165
+
 .PHONY: all rtl model sim block signoff pending test unit clean crossings record plots flow dies
 
 all: rtl model extract

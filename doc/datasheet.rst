@@ -271,7 +271,8 @@ reference diode in the middle.
 .. figure:: idac6_layout.png
 
    Six-bit DAC (``layout/idac6.tcl``): the unit array below, the switches and
-   bit drivers above.
+   bit drivers above, and the drivers' supply filter (Rdrv and Cdrv) at the
+   right.
 
 .. figure:: comparator_layout.png
 
@@ -314,7 +315,7 @@ synchronised, so it must come from the clk domain and meet the flop's setup
 and hold. During calibration thr stays at zero whatever thr_set does.
 
 The transient trim of the whole channel on transistors is held to 4 mV on 40
-mismatch samples at each slow corner (at most 2.37 mV in this run), but
+mismatch samples at each slow corner (at most 2.44 mV in this run), but
 ngspice's devices make no noise in a transient. ``make record`` therefore calibrates 200 model samples at
 ss_cold and at ss_hot with the logic in d_cosim, through the logic bench's
 deck, and a vote noise taken from the noise bench's .noise run with cal high
@@ -395,10 +396,10 @@ Known limits
   schematics with estimated wire loads. Density and antenna rules were not
   run on any block.
 - A supply step of 0.18 V in 10 ns, idle after calibration, moves the
-  comparator input by 11 mV at tt and by 194 to 243 mV at ss_cold, ss_hot
+  comparator input by 3.1 mV at tt and by 196 to 246 mV at ss_cold, ss_hot
   and ff_cold, where it fires one or two false stop pulses
-  (``supply_step``). The dummy's MIM, about 10 % off a fixed APD capacitance
-  at those corners, turns the step's common-mode kick into a differential
+  (``supply_step``). The dummy's MIM, 11.5 % off a fixed APD capacitance at
+  those corners, turns the step's common-mode kick into a differential
   one. You should hold the supply within a few tens of millivolts over
   10 ns while an echo is awaited; both supply-step rows are pending.
 - The channel model has no input clamp or output floor, so it is not valid

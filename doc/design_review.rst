@@ -349,12 +349,17 @@ wiring, rings and pins, are not yet covered and stand in the pending list.
      - A supply step of 0.18 V in 10 ns, idle after calibration, moved the
        comparator input by 9.5 mV up and 7.2 mV down at tt, four times as
        much as before drawing. No stop fired.
-     - Not yet found. The move is the supply edge's common-mode spike
-       turned differential by asymmetries of the extracted TIA core, DACs
-       and post-amplifier; three trials of a cause failed (design failures,
-       Supply step through the drawn blocks).
+     - Found in two drawn asymmetries, each closed at its cause. In the TIA
+       core, inn coupled 0.84 fF more than inp to the supply and the clamp
+       gate; the clamp straps and inn's riser were moved (0.04 fF left). In
+       the DACs, the bit drivers' gates followed the supply and the sink
+       drains' wiring then took charge out of the threshold current; the
+       drivers now run from an RC-filtered rail (design failures, Supply step
+       through the drawn blocks). At the cap corners the step still fires
+       false stops through the dummy's MIM tolerance, which is pending.
      - ``supply_step`` at every corner (supply_step_pulses, none;
-       supply_step_excursion, pending).
+       supply_step_excursion, 5 mV; both pending at ss_cold, ss_hot and
+       ff_cold).
    * - P1
      - serious
      - A clamp across Rf would sink 1 mA into an output stage of 0.57 mA,

@@ -574,30 +574,68 @@ ss_hot. With Rs in parallel that brings the Rs Ccal time constant to 20 to
 Supply step through the drawn blocks
 ------------------------------------
 
-A step of the supply by 0.18 V in 10 ns, idle after calibration, moves the
+A step of the supply by 0.18 V in 10 ns, idle after calibration, moved the
 comparator input by 11.2 mV at tt with all five blocks extracted, against
-4.3 mV with all five as schematics. No stop fires (``supply_step``). The
-move is a spike on the edge: the loads follow the supply, so the TIA
-outputs' common mode falls by about 140 mV and the stage-1 outputs' by
-180 mV, and asymmetries turn part of it into a differential signal. Each of
-the extracted TIA core (10.2 mV with the rest as schematics), DACs
-(10.1 mV) and post-amplifier (6.9 mV) adds to it, and the core drawn before
-the clamps and floors gave 3.4 mV alone. A matching idle DAC on cmp_n
-(4.0 mV on schematics), the threshold DAC's outn on a quiet supply (12.2 mV
-with the DACs extracted) and a capacitor that balances Cc's bottom-plate
-load on outp (11.1 mV) did not find the path.
+4.3 mV with all five as schematics (``supply_step``). No stop fired. A
+matching idle DAC on cmp_n (4.0 mV on schematics), the threshold DAC's outn
+on a quiet supply (12.2 mV with the DACs extracted) and a capacitor that
+balances Cc's bottom-plate load on outp (11.1 mV) did not find the path.
 
-At the other corners the step goes towards 1.8 V from 1.62 V or 1.98 V, and
-it moves the comparator input by 194 to 243 mV, with one or two false stop
-pulses (ss_cold, ss_hot and ff_cold, ``make signoff`` of 2026-12-23). The
-release before these changes does the same on schematics (1 false stop at
-ss_cold and ff_cold). The TIA outputs' common mode follows the supply
-through the loads, drives the inputs through Rf until the common-mode loop
-pulls it back, and the dummy's MIM, about 10 % off the bench's fixed APD
-and pad at those cap corners, turns the input's common-mode move into a
-differential one: 18 mV at the TIA outputs. With the APD model scaled by
-the MIM's corner the move at ss_cold falls to 45 mV with no stop
-(schematic). Both supply-step rows stay pending.
+Two paths were then found, by extracting one block at a time into a channel
+of schematics (``supply_step`` at tt) and by AC runs from the supply to the
+TIA outputs with the APD model replaced by a MIM equal to the dummy, which
+leaves only the blocks' own asymmetry.
+
+- In the TIA core, inn coupled 0.84 fF more than inp to the supply and to
+  clq, mostly where inn's riser crossed Mcln's gates and where its strap
+  faced Cclq's bottom plate. A supply step reaches the outputs through such
+  a difference as dC/Cf times the step. The clamps' input straps now lie on
+  the side away from Cclq and inn rises beside Mcln, which leaves 0.04 fF.
+  The core's supply gain to its differential output at 10 MHz fell from 4.1
+  to 1.4 mV/V (tt), and with the rest as schematics the step moved the
+  comparator input 3.6 mV against 10.2 mV.
+- In the DACs, the bit drivers ran from vdd, so the gates of the on switches
+  followed the step, their sources followed the gates, and the charge of
+  each sink drain's wiring capacitance left the output current. In the
+  threshold DAC, on cmp_p alone, that moved the comparator input by 6 to 7 mV
+  on the edge, and on schematics the same mechanism made most of the 4.3 mV.
+  The drivers now run from vdrv, fed through Rdrv (25 kOhm) and held by Cdrv
+  (1.7 pF of gate). They draw no static current, so vdrv sits at vdd and
+  follows a step with a 43 ns time constant. With the DAC extracted and the
+  rest as schematics the step moved the comparator input 1.6 mV against
+  10.1 mV. The b5 settling at the first vote did not move (0.058 mV at
+  ss_cold, ``trim`` on schematics).
+
+With all five blocks extracted the step now moves the comparator input by
+3.1 mV at tt, against 11.2 mV before (``make signoff`` of 2026-12-23).
+
+At ss_cold, ss_hot and ff_cold the step goes towards 1.8 V from 1.62 V or
+1.98 V, and it moves the comparator input by 196 to 246 mV, with one
+or two false stop pulses. The release before these changes did the same on
+schematics. Here the TIA inputs' common mode moves by 0.05 V/V at 10 MHz
+along two paths of about equal size. The outputs' common mode follows the
+supply through the load resistors, about 1 V/V at 10 MHz, beyond the
+common-mode loop's reach, and reaches the inputs through Rf and Cf; and
+vref moves by 0.05 V/V. The dummy's MIM is 11.5 % off the bench's fixed APD
+and pad at those cap corners, so the inputs' common-mode move becomes a
+differential one of 0.15 mV, which the TIA amplifies by its noise gain. With
+the APD model scaled by the MIM's corner the move at ss_cold falls to 45 mV
+with no stop (schematic). Three trials on the common-mode path:
+
+1. A resistor of 37 kOhm from vdd into cmgate, with Mcmfeed cut to 11
+   fingers, so that Mtail2's current follows the supply: 185 mV at ss_cold
+   against 272 mV, still one stop (channel on schematics).
+2. vref held by an ideal 100 pF: 142 mV at the post-amplifier against
+   182 mV (TIA and post-amplifier block run, ss_cold).
+3. An ideal transconductance of 0.5 to 0.8 mS from the supply into the
+   second stage's tail: the outputs' common mode at 10 MHz still followed
+   the supply by 0.26 to 0.49 V/V, and the differential output fell from
+   144 to 60 mV/V (ss_cold).
+
+Staying under the threshold would need the inputs' common mode about ten
+times quieter on both paths, which takes a regulated supply for the TIA or
+an output stage whose loads do not return to the supply. Both supply-step
+rows stay pending.
 
 A done output that never rose
 -----------------------------
@@ -609,13 +647,23 @@ passing run of the same deck to the last digit, and the logic had loaded the
 threshold, which it does one cycle before done rises. Only the co-simulated
 done output stayed low.
 
-The same deck passed or failed depending on its folder's path and on the length
-of its save lines, while repeated runs in one folder always agreed. The cause is
-the shim that ``vlnggen`` compiles into the logic's shared library. Its set-up
-function holds the ``VerilatedContext`` in a ``std::unique_ptr`` that is freed
-when the function returns, so every ``eval`` of the model reads freed memory,
-and what it finds there depends on the heap's layout. The Makefile now builds
-the library from a copy of the installed shim in which the context lives as
-long as the model, and checks that the copy is the one compiled. With that
-library the failing tt deck, rerun in its own folder, raised done at 9.926 us
-like the passing runs.
+The same deck passed or failed depending on its folder's path and on the
+length of its save lines, while repeated runs in one folder always agreed,
+so the runs read memory that the deck's layout had set. Two faults were
+found. The shim that ``vlnggen`` compiles into the logic's shared library
+holds the ``VerilatedContext`` in a ``std::unique_ptr`` that is freed when
+its set-up function returns, so every ``eval`` of the model reads freed
+memory. The Makefile now builds the library from a copy of the installed
+shim in which the context lives as long as the model, and checks that the
+copy is the one compiled.
+
+That alone did not end it. In the next ``make signoff``, two of the 80 detect
+runs (ss_cold, samples 13 and 20) lost done again. A log of the shim's steps
+showed that the model raised done and handed it to ngspice at 9.926 us, and
+that ngspice never placed a time point at the output's event. Re-sending the
+output over the next 2 ns did not bring it back. valgrind reported
+conditional jumps on uninitialised values inside ngspice's digital code
+models (``digital.cm``). The Makefile therefore exports ``MALLOC_PERTURB_``,
+so that glibc fills new and freed heap memory with a fixed pattern. With it
+both failing decks raised done in their own folders at four different
+patterns, and without it they did not.

@@ -230,8 +230,35 @@ rect m1 0.0 [expr {[unit_y -1] - 2.0}] 0.3 [expr {$y_vss_switch + 0.115}]
 rect m1 0.0 [expr {[unit_y -1] - 2.0}] $x_right [expr {[unit_y -1] - 1.63}]
 rect m1 [expr {$first - 1.0}] [expr {$y_vdd - 0.115}] [expr {$last + 7.2}] [expr {$y_vdd + 0.6}]
 
+# Feed the drivers' rail (vdrv) from vdd through Rdrv, with Cdrv to vss
+puts "drawing the drivers' supply filter"
+set x_rdrv [expr {$x_right + 4.0}]
+set x_cdrv [expr {$x_right + 19.0}]
+set y_vss_low [expr {[unit_y -1] - 1.63}]
+set y_rdrv 3.5
+set rdrv_low [expr {$y_rdrv + 1.73}]
+set rdrv_high [expr {$y_rdrv + 54.0 + 3.73}]
+resistor Rdrv $x_rdrv $y_rdrv 0.69 54.0
+mos Cdrv nfet $x_cdrv [expr {$y_vss_low + 5.63}] 10 20 1
+tie_columns Cdrv 0
+tie_columns Cdrv 1
+rect m1 $x_right [expr {$y_vss_low - 0.115}] [expr {$x_cdrv + 10.0}] [expr {$y_vss_low + 0.115}]
+rect m1 [expr {$last + 7.0}] [expr {$y_vdd - 0.115}] [expr {$x_cdrv - 9.0}] [expr {$y_vdd + 0.6}]
+
+# Rdrv's top to the rail, Cdrv's gate up to the rail on metal 3
+via1 [expr {$x_rdrv - 0.35}] $rdrv_high
+via1 [expr {$x_rdrv - 0.35}] [expr {$y_vdd + 0.24}]
+rect m2 [expr {$x_rdrv - 0.48}] [expr {$rdrv_high - 0.16}] [expr {$x_rdrv - 0.22}] [expr {$y_vdd + 0.4}]
+set x_gate [expr {$x_cdrv - 9.4}]
+gate Cdrv 15.0 $x_gate
+landing [expr {$x_gate + 0.35}] 15.0
+riser [expr {$x_gate + 0.35}] 15.0 [expr {$y_vdd + 0.24}]
+landing [expr {$x_gate + 0.35}] [expr {$y_vdd + 0.24}]
+
 # Label the remaining ports on metal
-port_label vdd m1 [expr {$first}] [expr {$y_vdd + 0.1}] [expr {$first + 2.0}] [expr {$y_vdd + 0.6}]
+via1 [expr {$x_rdrv - 0.35}] $rdrv_low
+rect m2 [expr {$x_rdrv - 0.48}] [expr {$rdrv_low - 0.16}] [expr {$x_rdrv + 0.14}] [expr {$rdrv_low + 0.16}]
+port_label vdd m2 [expr {$x_rdrv - 0.48}] [expr {$rdrv_low - 0.16}] [expr {$x_rdrv + 0.14}] [expr {$rdrv_low + 0.16}]
 port_label vss m1 1.0 [expr {[unit_y -1] - 2.0}] 3.0 [expr {[unit_y -1] - 1.7}]
 port_label outp m2 [expr {$first + 1.0}] [expr {$y_outp - 0.16}] [expr {$first + 2.0}] [expr {$y_outp + 0.16}]
 port_label outn m2 [expr {$first + 3.0}] [expr {$y_outn - 0.16}] [expr {$first + 4.0}] [expr {$y_outn + 0.16}]

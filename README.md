@@ -57,7 +57,7 @@ those netlists. `make layout-picture` draws `doc/BLOCK_layout.png`.
 |---|---|---|---|
 | tia_core | layout/tia_core.tcl | input pair and cascodes ABBA in five-finger units with dummies, tail under the pair's centre; input clamps, output floors and their replicas in a column on the left | 17,315 |
 | postamp | layout/postamp.tcl | both pairs ABBA between dummies; Ccal 20 MIM units a side, columns ABBA ABBA, cal switches under the array; each stage's resistors mirrored about its Rdeg; the two Rs bypass pfets, each in a well of its own, and their inverter beside Rs | 86,673 |
-| idac6 | layout/idac6.tcl | 155 units of 2 by 8 um in one point-symmetric 16 by 10 array with a dummy ring; half and quarter units as two and four units in series | 11,129 |
+| idac6 | layout/idac6.tcl | 155 units of 2 by 8 um in one point-symmetric 16 by 10 array with a dummy ring; half and quarter units as two and four units in series; the bit drivers' RC supply filter at the right | 12,992 |
 | comparator | layout/comparator.tcl | first pair ABBA, the rest symmetric | 5,030 |
 | bias | layout/bias.tcl | reference and copy ABBA ABBA between dummies; each output on two rows, mirrored about the reference diode | 2,904 |
 
@@ -82,7 +82,7 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 | tia_core | cells/tia_core.spice, layout/tia_core.tcl | cascoded NMOS input pair, second stage, input common-mode loop, replica-biased input clamps and output floors; drawn |
 | tia | cells/tia.spice | tia_core with Rf = 100 kOhm and Cf on each side, 3.5 pF dummy input |
 | postamp | cells/postamp.spice, layout/postamp.tcl | Rs with switched Ccal and a pfet bypass for the start wait, two source-degenerated stages with gain from resistor ratios, switched vote filters on both stages; drawn |
-| idac6 | cells/idac6.spice, layout/idac6.tcl | 6-bit binary current-steering DAC with a half unit and a quarter unit, used for trim and threshold; drawn |
+| idac6 | cells/idac6.spice, layout/idac6.tcl | 6-bit binary current-steering DAC with a half unit and a quarter unit, its bit drivers on an RC-filtered supply, used for trim and threshold; drawn |
 | comparator | cells/comparator.spice, layout/comparator.tcl | three resistively loaded stages, differential-to-CMOS stage, inverter; drawn |
 | pukari | cells/pukari.spice | the channel |
 | pukari_cal | rtl/pukari_cal.sv, flow/ | start-up calibration state machine, and its flow set-up |
@@ -107,9 +107,9 @@ Over tt, ss_cold, ss_hot and ff_cold the transimpedance was 1193 to
 6.53 mW at tt. The comparator input settled from power-up within 1.54 us of
 the supply ramp (ss_hot), and calibration ended 8.93 us after reset release.
 Over 40 mismatch samples at each slow corner the transient trim with no
-input current left at most 2.37 mV and the DC search at most 1.59 mV. The
+input current left at most 2.44 mV and the DC search at most 1.78 mV. The
 model's bandwidth was within 0.09 to 1.37 % of the transistors'. The goals
-read 101.3 mV for offset_cover_mv, 22.9 % for startup_comparator_margin_pct
+read 96.8 mV for offset_cover_mv, 22.9 % for startup_comparator_margin_pct
 and 10.7 % for calibration_time_margin_pct.
 
 Echoes of 200 nA, 20 uA, 100 uA, 300 uA and 1 mA each gave one stop pulse at
@@ -117,7 +117,7 @@ every corner, the input peaked at most 0.107 V over the supply (ss_hot) and
 the comparator input was back within 0.014 mV of its baseline 1 us after
 each echo. The TIA core drew at most 1.05 pA from either input at idle, and
 3.8 pA at ff, 85 C. A supply step of 0.18 V in 10 ns moved the comparator
-input by 11.2 mV at tt with no stop, but by 194 to 243 mV with one or two
+input by 3.1 mV at tt with no stop, but by 196 to 246 mV with one or two
 false stops at ss_cold, ss_hot and ff_cold (`doc/failures.rst`, Supply step
 through the drawn blocks).
 
@@ -241,6 +241,13 @@ Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
 Python 3 with NumPy and SciPy (and Matplotlib for the plots), the sky130A kit
 under `$PDK_ROOT` and the `signoff` command. `make` builds the logic and the
 model and runs the detect bench at the typical corner.
+
+Run the channel's benches through `make`. It builds the logic's co-simulation
+library from a corrected copy of ngspice's Verilator shim, and it exports
+`MALLOC_PERTURB_`, because ngspice's digital code models read heap memory
+that they never set and could otherwise lose a logic output now and then
+(`doc/failures.rst`, A done output that never rose). If you call `signoff`
+directly, export `MALLOC_PERTURB_=165` first.
 
 | Command | What it does |
 |---|---|
