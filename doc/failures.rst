@@ -665,5 +665,7 @@ output over the next 2 ns did not bring it back. valgrind reported
 conditional jumps on uninitialised values inside ngspice's digital code
 models (``digital.cm``). The Makefile therefore exports ``MALLOC_PERTURB_``,
 so that glibc fills new and freed heap memory with a fixed pattern. With it
-both failing decks raised done in their own folders at four different
-patterns, and without it they did not.
+the deck of sample 13 raised done in its own folder and in four copies run
+at four different patterns. Without it the deck failed in its own folder and
+in the one copy that was also run that way. The ``make signoff`` run that followed, with the pattern set, raised done
+in all 80 detect runs.
