@@ -521,8 +521,10 @@ def build_variant(folder, root, wait):
 
     # check that the shim compiled is the project's copy
     depends = build / "pukari_cal_cosim_obj_dir" / "verilator_shim.d"
-    if not depends.is_file() or str(shim / "verilator_shim.cpp") not in depends.read_text():
-        raise BenchError(f"{library} was not built from {shim / 'verilator_shim.cpp'}")
+    wanted = (shim / "verilator_shim.cpp").resolve()
+    sources = depends.read_text().split() if depends.is_file() else []
+    if not any(Path(word).resolve() == wanted for word in sources if word.endswith("verilator_shim.cpp")):
+        raise BenchError(f"{library} was not built from {wanted}")
     return library
 
 
