@@ -10,13 +10,18 @@ BUILD := build
 # ngspice's digital code models read heap memory they never set (valgrind shows
 # it in digital.cm), and a d_cosim output such as done could then be lost
 # depending on the deck's memory layout. A fixed malloc fill pattern makes each
-# run repeat exactly.
-export MALLOC_PERTURB_ := 165
+# run repeat exactly. It is given only to the runs that simulate the logic
+# through d_cosim (the channel's configuration): Magic's DRC reads memory of its
+# own that the same pattern turns into a crash, so every other run, and every
+# Magic run, goes without it.
+COSIM_CONFIGS := signoff/pukari.toml
+LOGIC_FILL := env MALLOC_PERTURB_=165
+NO_FILL := env -u MALLOC_PERTURB_
 
 .PHONY: all rtl model sim block signoff pending test unit clean crossings record plots flow dies
 
 all: rtl model extract
-	signoff sim $(CONFIG) detect --corner tt
+	$(LOGIC_FILL) signoff sim $(CONFIG) detect --corner tt
 
 # calibration logic for d_cosim, through Verilator
 rtl: $(BUILD)/rtl/pukari_cal_cosim.so
@@ -50,11 +55,11 @@ $(BUILD)/model/pukari_channel.osdi: model/pukari_channel.va
 	openvaf $< -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
 
 sim: rtl model extract
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(LOGIC_FILL) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench of benches/blocks, through a generated configuration
 block: $(BUILD)/blocks.toml
-	signoff sim $< $(BENCH) --corner $(CORNER)
+	$(NO_FILL) signoff sim $< $(BENCH) --corner $(CORNER)
 
 $(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
 	mkdir -p $(BUILD)
@@ -70,7 +75,7 @@ $(BUILD)/blocks.toml: $(wildcard benches/blocks/*.sp) Makefile
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: rtl extract
-	python3 benches/crossings.py
+	$(NO_FILL) python3 benches/crossings.py
 
 # routed flow of the calibration logic, in build/flow
 flow:
@@ -78,7 +83,7 @@ flow:
 
 # residual offset of 200 model samples at the slow corners, outside CI
 record: rtl model extract
-	python3 benches/record.py
+	$(LOGIC_FILL) python3 benches/record.py
 	python3 doc/plots.py residual
 
 # residual of each fixed-seed die at the slow corners from the last make signoff run,
@@ -102,7 +107,7 @@ layout:
 	@for cell in $(DRAWN); do \
 	    echo "drawing $(BUILD)/layout/$$cell.gds from layout/$$cell.tcl"; \
 	    rm -f $(BUILD)/layout/$$cell.gds; \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > $(BUILD)/layout/$$cell.log 2>&1 \
+	    $(NO_FILL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > $(BUILD)/layout/$$cell.log 2>&1 \
 	        || { cat $(BUILD)/layout/$$cell.log; exit 1; }; \
 	    ! grep -q '^Error' $(BUILD)/layout/$$cell.log || { cat $(BUILD)/layout/$$cell.log; exit 1; }; \
 	    test -s $(BUILD)/layout/$$cell.gds || { cat $(BUILD)/layout/$$cell.log; echo "error: no $(BUILD)/layout/$$cell.gds"; exit 1; }; \
@@ -112,7 +117,7 @@ layout:
 extract: layout
 	@for cell in $(DRAWN); do \
 	    echo "extracting build/extracted/merged/$$cell.spice"; \
-	    CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/layout/$$cell.extract.log 2>&1 \
+	    CELL=$$cell $(NO_FILL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > $(BUILD)/layout/$$cell.extract.log 2>&1 \
 	        || { cat $(BUILD)/layout/$$cell.extract.log; exit 1; }; \
 	    python3 layout/netlist.py $(BUILD)/extracted/merged/$$cell.raw.spice cells/$$cell.spice $$cell || exit 1; \
 	done
@@ -123,7 +128,10 @@ layout-picture: layout
 signoff: rtl model extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    case " $(COSIM_CONFIGS) " in \
+	        *" $$config "*) $(LOGIC_FILL) signoff run $$config || exit 1;; \
+	        *) $(NO_FILL) signoff run $$config || exit 1;; \
+	    esac; \
 	done
 
 pending:

@@ -18,6 +18,7 @@ from cal_timing import (  # noqa: E402, F401
     WAIT_CYCLES, done_edge, edge_time, first_trial_edge, trial_cycles, vote_edges)
 
 JOBS = 4
+LOGIC_FILL = "165"  # MALLOC_PERTURB_ of the Makefile's channel runs
 VDD = 1.8
 EDGE_WINDOW = 20e-9
 CAL_LIMIT = 10e-6
@@ -545,9 +546,13 @@ def simulate(deck_text, folder, name, stop, vdd=VDD):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck_text)
     log_path = folder / f"{name}.log"
+    # the fixed malloc fill that the Makefile gives the channel's runs: ngspice's
+    # digital code models read heap memory they never set, and could lose done
+    environment = dict(os.environ, MALLOC_PERTURB_=LOGIC_FILL)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=environment)
 
     # refuse a run that ngspice did not finish cleanly
     text = log_path.read_text(errors="replace")

@@ -663,9 +663,28 @@ showed that the model raised done and handed it to ngspice at 9.926 us, and
 that ngspice never placed a time point at the output's event. Re-sending the
 output over the next 2 ns did not bring it back. valgrind reported
 conditional jumps on uninitialised values inside ngspice's digital code
-models (``digital.cm``). The Makefile therefore exports ``MALLOC_PERTURB_``,
+models (``digital.cm``). The Makefile therefore sets ``MALLOC_PERTURB_``,
 so that glibc fills new and freed heap memory with a fixed pattern. With it
 the deck of sample 13 raised done in its own folder and in four copies run
 at four different patterns. Without it the deck failed in its own folder and
 in the one copy that was also run that way. The ``make signoff`` run that followed, with the pattern set, raised done
 in all 80 detect runs.
+
+A DRC run that crashed under the malloc fill
+--------------------------------------------
+
+With ``MALLOC_PERTURB_=165`` exported for every run, a clean-clone CI run
+failed: Magic's DRC of the TIA core exited with signal 11 after reading the
+GDS. In the work tree the same script passed 16 times, with and without the
+variable. Run with a bare environment (``env -i`` with only ``HOME``,
+``PATH``, ``PDK_ROOT`` and ``PDK``), it crashed three times in three with the
+pattern 165 and passed without the variable and with the patterns 1, 42 and
+200. gdb placed the crash in Magic's ``DBSrPaintArea``, called from
+``drcTile`` during ``drc catchup``: Magic's DRC reads memory that the fill
+pattern changes, and the environment's size moves the heap enough to decide
+whether it lands there. The fix is to give the pattern only to the runs that
+need it. The Makefile now sets it on the channel's configuration, which
+simulates the logic through ``d_cosim`` and runs no Magic, and on ``make``,
+``make sim`` and ``make record``; the logic bench sets it for its own ngspice
+runs. Every Magic run and every block configuration runs with the variable
+removed.

@@ -243,11 +243,15 @@ under `$PDK_ROOT` and the `signoff` command. `make` builds the logic and the
 model and runs the detect bench at the typical corner.
 
 Run the channel's benches through `make`. It builds the logic's co-simulation
-library from a corrected copy of ngspice's Verilator shim, and it exports
-`MALLOC_PERTURB_`, because ngspice's digital code models read heap memory
-that they never set and could otherwise lose a logic output now and then
-(`doc/failures.rst`, A done output that never rose). If you call `signoff`
-directly, export `MALLOC_PERTURB_=165` first.
+library from a corrected copy of ngspice's Verilator shim, and it runs the
+channel's configuration with `MALLOC_PERTURB_=165`, because ngspice's digital
+code models read heap memory that they never set and could otherwise lose a
+logic output now and then (`doc/failures.rst`, A done output that never rose).
+Every other run, and every Magic run, goes without that variable: with it,
+Magic's DRC crashes on the TIA core's layout in a bare environment
+(`doc/failures.rst`, A DRC run that crashed under the malloc fill). If you call
+`signoff` directly, set it for `signoff/pukari.toml` only, as
+`MALLOC_PERTURB_=165 signoff run signoff/pukari.toml`.
 
 | Command | What it does |
 |---|---|
