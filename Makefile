@@ -10,10 +10,12 @@ BUILD := build
 # ngspice's digital code models read heap memory they never set (valgrind shows
 # it in digital.cm), and a d_cosim output such as done could then be lost
 # depending on the deck's memory layout. A fixed malloc fill pattern makes each
-# run repeat exactly. It is given only to the runs that simulate the logic
-# through d_cosim (the channel's configuration): Magic's DRC reads memory of its
-# own that the same pattern turns into a crash, so every other run, and every
-# Magic run, goes without it.
+# run repeat exactly. It is given only to the runs whose transients depend on
+# the logic's events through d_cosim (the channel's configuration, which runs no
+# Magic): Magic's DRC reads memory of its own that the same pattern turns into a
+# crash, so every other run, and every Magic run, goes without it. The channel's
+# rail configuration runs Magic's extraction and one small-signal bench, at whose
+# operating point the logic sits at reset with a forced code, so it goes without it.
 COSIM_CONFIGS := signoff/pukari.toml
 LOGIC_FILL := env MALLOC_PERTURB_=165
 NO_FILL := env -u MALLOC_PERTURB_
@@ -125,14 +127,33 @@ extract: layout
 layout-picture: layout
 	PYTHON_EXE=$(PYTHON_EXE) python3 doc/plots.py layout
 
+# Every configuration runs, two at a time: a block's configuration simulates its
+# four corners at once and leaves cores free, so the channel's long run shares the
+# machine with the blocks'. Each run's output goes to build/logs/NAME.log and is
+# printed in the order of CONFIGS once all have ended; any failure fails the target.
+SIGNOFF_JOBS ?= 2
+# the two longest first: the channel, and the TIA core's rail runs on its
+# extraction with wire resistance
+SIGNOFF_FIRST := $(CONFIG) signoff/tia_core_rails.toml
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(filter $(SIGNOFF_FIRST),$(CONFIGS)) $(filter-out $(SIGNOFF_FIRST),$(CONFIGS)))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: rtl model extract
-	@for config in $(CONFIGS); do \
+	@rm -rf $(BUILD)/logs && mkdir -p $(BUILD)/logs
+	@$(MAKE) --no-print-directory -k -j $(SIGNOFF_JOBS) $(SIGNOFF_RUNS); status=$$?; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    case " $(COSIM_CONFIGS) " in \
-	        *" $$config "*) $(LOGIC_FILL) signoff run $$config || exit 1;; \
-	        *) $(NO_FILL) signoff run $$config || exit 1;; \
-	    esac; \
-	done
+	    cat $(BUILD)/logs/$$name.log || status=1; \
+	    test -f $(BUILD)/logs/$$name.ok || status=1; \
+	done; \
+	exit $$status
+
+$(SIGNOFF_RUNS): signoff-run-%:
+	@case " $(COSIM_CONFIGS) " in \
+	    *" signoff/$*.toml "*) $(LOGIC_FILL) signoff run signoff/$*.toml > $(BUILD)/logs/$*.log 2>&1;; \
+	    *) $(NO_FILL) signoff run signoff/$*.toml > $(BUILD)/logs/$*.log 2>&1;; \
+	esac && touch $(BUILD)/logs/$*.ok
 
 pending:
 	@echo "Pending items (signoff/pending):"

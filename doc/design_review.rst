@@ -303,8 +303,10 @@ Review of the drawn blocks for silicon
 
 A later review read every schematic beside its layout and ran the channel
 with decks that its benches did not use. These are the cases that the
-circuit itself had to mend. D1 to D4, D7 and P5, which concern the layouts'
-wiring, rings and pins, are not yet covered and stand in the pending list.
+circuit and the drawings had to mend. D3, D4 and D7 (rings tied only through
+the substrate, pins inside their blocks, and Ccal's edge columns), the drawn
+feedback network, and the datasheet's items for an integrator (M4, M5) are
+not yet covered and stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +317,59 @@ wiring, rings and pins, are not yet covered and stand in the pending list.
      - Failing case
      - Fix
      - Covered by
+   * - D1
+     - serious
+     - The TIA core's 1.6 mA tail left through its ring's top bar, 0.23 um of
+       metal 1, one via1 and one via2 cut, and each load landed on one via1
+       cut: with wire resistance extracted the core drew 1.86 against 2.45 mA
+       at tt and its bandwidth fell from 34.7 to 26.6 MHz.
+     - The tail's sources on a metal 2 strap with four metal 3 drops on via2
+       arrays to a rail with metal 3 over it; Mtail2 on its own strap into a
+       1.5 um metal 3 spine; via1 rows and paired via2 cuts on the loads;
+       Mtref's source taken from the middle of the tail's strap on metal 4
+       (design failures, Drawn rails that starved the TIA's tail). Each
+       strap's current and cuts are written beside it in the layout script,
+       counted against the technology LEF's limits at 90 C; the core's
+       signal wiring between its rows was not counted cut by cut.
+     - ``signoff/tia_core_rails.toml`` with resistance extracted:
+       tia_core_rail_supply (2 %) and tia_core_rail_bandwidth (3 %) at every
+       corner, 1.55 % and 1.18 % at worst in the run of 2026-12-23. The
+       locked phase-margin row stays on capacitance (pending: on the
+       resistance extraction its operating point at ff_cold did not converge
+       in 14 minutes; 65.2 to 66.1 degrees at the other corners).
+   * - D2
+     - serious
+     - The post-amplifier's tails hung on one 0.23 um metal 1 line fed from
+       one end, its ground ran through a 0.3 by 165 um strip and vdd reached
+       the pfet row through one via1: +29.3 mV of output offset with nominal
+       devices at tt, with wire resistance extracted.
+     - A 12 um metal 3 vss trunk beside the Ccal array, via rows from the
+       tail row's vss line into a metal 3 strap, metal 3 over the top vss
+       rail, five metal 3 vdd feeds into the pfet row, a second source tap
+       for each side of stage 1 and a metal 4 line for Rt1b's current (design
+       failures, An offset from the post-amplifier's rails).
+     - ``signoff/postamp.toml`` with resistance extracted: rails
+       (postamp_rail_offset, 2 mV; postamp_rail_common_mode, 1.0 to
+       1.35 V) and the locked gain row, at every corner. In the make signoff
+       run of 2026-12-23 the offset was 0.63 to 2.12 mV, missed at ss_cold
+       and pending; the common mode 1.08 to 1.17 V and the gain 13.03 to
+       14.40 V/V were met.
+   * - P5
+     - serious
+     - The layout rules left li1, licon and mcon unbounded and checked rails
+       block by block with ideal supplies, while the channel's bandwidth at
+       ss_hot had 1.26 MHz to spare; with the TIA core and the
+       post-amplifier extracted with resistance it read 12.18 MHz.
+     - D1's and D2's straps, with device currents leaving on every contact
+       column; the comparator's vss rail with metal 2 and 3 over it and via
+       rows on its vdd feeds.
+     - ``signoff/pukari_rails.toml``: bandwidth_with_rails at ss_hot, at
+       least 12.6 MHz, with both blocks extracted with resistance (13.25 MHz
+       in the run of 2026-12-23); ``signoff/comparator.toml``,
+       ``signoff/bias.toml`` and ``signoff/idac6_rails.toml`` with their
+       rail rows. The comparator's supply current fell by up to 2.40 % (at
+       ss_cold) against 2 % and is pending; the bias tree's and the DAC's
+       rows were met.
    * - D5
      - serious
      - The post-amplifier's Rs bypass was a native nfet_03v3_nvt, outside

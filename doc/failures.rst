@@ -688,3 +688,49 @@ simulates the logic through ``d_cosim`` and runs no Magic, and on ``make``,
 ``make sim`` and ``make record``; the logic bench sets it for its own ngspice
 runs. Every Magic run and every block configuration runs with the variable
 removed.
+
+Drawn rails that starved the TIA's tail
+---------------------------------------
+
+With Magic's resistance extraction of the drawn TIA core (the rails bench,
+TIA with its feedback network and the post-amplifier's schematic as load),
+the core drew 1.86 mA against the schematic's 2.45 mA at tt, and its
+closed-loop bandwidth fell from 34.7 to 26.6 MHz. The 1.6 mA tail left its
+sources through the top bar of its guard ring, a 0.23 um metal 1 line some
+30 um long, one via1 and one via2 cut: about 24 Ohm, and 1.6 mA across it
+lifts the tail's sources by tens of millivolts against Mtref, whose source
+sat on the rail. Mtail2 went the same way, and each load resistor took its
+0.75 mA through a single via1 cut at its lower head.
+
+The tail's sources now leave on a metal 2 strap over the fingers' lower
+half and four 1.2 um metal 3 drops to a rail with metal 3 over its metal 2;
+Mtail2 has a source strap of its own into a 1.5 um metal 3 spine; each load
+lands on via1 rows and paired via2 cuts; and Mtref takes its source from
+the middle of the tail's strap on metal 4 with via arrays at both ends.
+With the strap alone the current came to 2.489 mA at tt, 1.7 % above the
+schematic: the rail rose about 5 mV under the tail but Mtref's source, on
+the rail beyond the last drop, rose further. The first metal 4 line to
+Mtref, on single cuts, left Mtref's source 1.2 mV above the tail's (2.483
+mA, 1.4 %); with via arrays the core draws 2.465 mA (0.7 %) and its
+bandwidth is 34.63 MHz (0.1 %) at tt.
+
+An offset from the post-amplifier's rails
+-----------------------------------------
+
+The post-amplifier's output offset with nominal devices was +29.3 mV at tt
+with its wire resistance extracted. Its tails hung on a 0.23 um metal 1 line
+fed from its far end, the ground ran through a 0.3 by 165 um strip and vdd
+reached the pfet row through one via1. A vss trunk of 12 um of metal 3 now
+runs beside the Ccal array, the tail row's vss line has a via row into a
+metal 3 strap, the top vss rail has metal 3 over it, and vdd reaches the
+pfet row through five metal 3 feeds on via rows: +3.29 mV. What was left
+came from stage 1's DC currents running along the 0.32 um channel tracks,
+where each side's path differs in length. Metal 4 lines from RL1a and RL1b
+to their drains and from Rt1b to src1n overshot to -5.55 mV, because the
+two sides' source straps were tapped unequally far from their units; a
+second source tap a side brought it to -4.35 mV. Without the two mid lines
+the offset is -1.19 mV at tt: the drop along mid_n's longer track then
+cancels most of what the two sides' source and load paths still differ by.
+That figure rests on two small drops that cancel, not on mirrored paths; the
+stage-1 cells and their resistors are not placed about one axis.
+

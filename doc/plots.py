@@ -43,7 +43,17 @@ SOURCES = {
     "idac6_dnl": "extracted DAC alone (signoff/idac6.toml)",
     "comparator_delay": "extracted comparator alone (signoff/comparator.toml)",
     "bias_accuracy": "extracted bias tree alone (signoff/bias.toml)",
+    "tia_core_rail_supply": "core with wire resistance (signoff/tia_core_rails.toml)",
+    "tia_core_rail_bandwidth": "core with wire resistance (signoff/tia_core_rails.toml)",
+    "postamp_rail_offset": "post-amplifier with wire resistance (signoff/postamp.toml)",
+    "postamp_rail_common_mode": "post-amplifier with wire resistance (signoff/postamp.toml)",
+    "comparator_rail_supply": "comparator with wire resistance (signoff/comparator.toml)",
+    "bias_rail_outputs": "bias tree with wire resistance (signoff/bias.toml)",
+    "idac6_rail_full_scale": "DAC with wire resistance (signoff/idac6_rails.toml)",
+    "bandwidth_with_rails": "channel, TIA core and post-amplifier with wire resistance (signoff/pukari_rails.toml)",
 }
+# the configurations whose own rows join the table, each with its run's folder
+OWN_ROWS = BLOCKS + ["tia_core_rails", "idac6_rails", "pukari_rails"]
 WHERE = {
     "logic_bench": "no analog corner",
     "logic_reset": "no analog corner",
@@ -209,7 +219,8 @@ def layout():
 # Tables
 def limits():
     rows = {}
-    names = ["pukari.limits.toml", "pukari.toml"] + [f"{block}.limits.toml" for block in BLOCKS]
+    names = (["pukari.limits.toml", "pukari.toml"] + [f"{block}.limits.toml" for block in BLOCKS]
+             + [f"{name}.toml" for name in OWN_ROWS])
     for name in names:
         with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
@@ -259,8 +270,8 @@ def number(value):
 def results_table():
     rows = limits()
     values = read_values(os.path.join(RUN, "values.csv"))
-    for block in BLOCKS:
-        values.update(read_values(os.path.join(SIGNOFF, block, "spec", "values.csv")))
+    for name in OWN_ROWS:
+        values.update(read_values(os.path.join(SIGNOFF, name, "spec", "values.csv")))
     lines = [GENERATED, ".. list-table::\n", "   :header-rows: 1\n", "   :widths: 20 15 8 9 15 21 12\n\n",
              "   * - Row\n     - Limit\n     - Unit\n     - Worst\n     - Where\n     - Source\n"
              "     - Run\n"]

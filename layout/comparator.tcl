@@ -98,8 +98,8 @@ proc stage {k x cells w l nf pitch} {
         landing $res_x [expr {$y_res + 1.73}]
         riser $res_x $track [expr {$y_res + 1.73}]
         set top [expr {$y_res + $length + 3.73}]
-        via1 $res_x $top 1.2
-        rect m2 [expr {$res_x - 0.4}] [expr {$top - 0.6}] [expr {$res_x + 0.4}] [expr {$y_vdd + 1.0}]
+        via1_area [expr {$res_x - 0.4}] [expr {$top - 0.8}] [expr {$res_x + 0.4}] [expr {$top + 0.8}]
+        rect m2 [expr {$res_x - 0.4}] [expr {$top - 0.8}] [expr {$res_x + 0.4}] [expr {$y_vdd + 1.0}]
     }
 }
 
@@ -180,6 +180,9 @@ foreach name $pfets {
 mos Mpinv pfet 80.1 [pfet_y 1.5] 1.5 0.15 1
 tie_columns Mpinv 0
 rect m1 54.4 [expr {$y_vdd_pfet - 0.115}] 81.2 [expr {$y_vdd_pfet + 0.115}]
+# A via1 row along the pfet row's vdd line onto a metal 2 strip, so that the
+# mirror's diodes and copies take their sources from one point
+via1_area 54.6 [expr {$y_vdd_pfet - 0.13}] 81.0 [expr {$y_vdd_pfet + 0.13}]
 
 # Output stage nets on their own tracks
 set y_d4a 21.4
@@ -251,6 +254,14 @@ rect m1 0.0 1.4 $x_right [expr {$y_vss_tail - 0.115}]
 rect m1 0.0 [expr {$y_vss_pair - 0.115}] $x_right [expr {$y_vss_pair + 0.115}]
 rect m1 0.0 1.4 0.3 [expr {$y_vss_pair + 0.115}]
 rect m1 [expr {$x_right - 0.3}] 1.4 $x_right [expr {$y_vss_pair + 0.115}]
+# Under the tail row the vss rail also runs on metal 2 and metal 3, joined by a
+# via1 row (about 250 cuts) and three via2 rows (about 600): 0.02 Ohm per um for
+# the tails' 0.4 mA, so that Mbias by the port and the tails along the row sit
+# within 0.3 mV of one another
+rect m2 0.3 0.4 [expr {$x_right - 0.3}] 2.23
+rect m3 0.3 0.4 [expr {$x_right - 0.3}] 1.84
+via1_area 0.5 1.9 [expr {$x_right - 0.5}] 2.16
+via2_area 0.5 0.55 [expr {$x_right - 0.5}] 1.73
 rect m2 0.0 $y_vdd $x_right [expr {$y_vdd + 2.0}]
 via1 81.0 $y_vdd_pfet
 rect m2 80.6 [expr {$y_vdd_pfet - 0.16}] 81.4 [expr {$y_vdd + 1.0}]

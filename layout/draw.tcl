@@ -37,6 +37,39 @@ proc via3 {x y {height 0.32}} {
     rect via3 [expr {$x - 0.16}] [expr {$y - $half}] [expr {$x + 0.16}] [expr {$y + $half}]
 }
 
+# Fill an area with via1, via2 or via3 cuts, with the metal enclosures that the
+# single vias above use. Magic writes an array of cuts at the kit's pitch: via1
+# 0.15 um cuts at 0.32 um, via2 and via3 0.2 um cuts at 0.4 um, and each cut
+# carries 0.29 mA (via1) or 0.48 mA (via2, via3) at 90 C by the kit's technology LEF.
+proc via1_area {x0 y0 x1 y1} {
+    rect m1 $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
+    rect m2 $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
+    rect via1 $x0 $y0 $x1 $y1
+}
+
+proc via2_area {x0 y0 x1 y1} {
+    rect m2 $x0 [expr {$y0 - 0.05}] $x1 [expr {$y1 + 0.05}]
+    rect m3 [expr {$x0 - 0.06}] [expr {$y0 - 0.05}] [expr {$x1 + 0.06}] [expr {$y1 + 0.05}]
+    rect via2 $x0 $y0 $x1 $y1
+}
+
+proc via3_area {x0 y0 x1 y1} {
+    rect m3 [expr {$x0 - 0.04}] [expr {$y0 - 0.05}] [expr {$x1 + 0.04}] [expr {$y1 + 0.05}]
+    rect m4 [expr {$x0 - 0.04}] [expr {$y0 - 0.05}] [expr {$x1 + 0.04}] [expr {$y1 + 0.05}]
+    rect via3 $x0 $y0 $x1 $y1
+}
+
+# Land metal 3 on a resistor's metal 1 head with arrays of both vias: a via1 row
+# across the head's lower part and a row of n via2 cuts 0.6 um above (x, y), on a
+# metal 2 plate, with metal 3 down to (x, y) where a riser ends
+proc head_landing {x y half n} {
+    rect m2 [expr {$x - $half}] [expr {$y - 0.75}] [expr {$x + $half}] [expr {$y + 0.8}]
+    via1_area [expr {$x - $half}] [expr {$y - 0.72}] [expr {$x + $half}] [expr {$y - 0.46}]
+    set width [expr {0.4 * $n - 0.12}]
+    via2_area [expr {$x - $width / 2.0}] [expr {$y + 0.46}] [expr {$x + $width / 2.0}] [expr {$y + 0.74}]
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.6}]
+}
+
 # Metal 5 is wide: its landing is 1.6 um square
 proc via4 {x y} {
     rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]

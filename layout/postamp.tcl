@@ -146,6 +146,12 @@ foreach {x y0 net} {6.66 147.5 src1p 36.68 147.5 src1n 24.67 166.6 mid_p 48.69 1
 }
 via2 6.66 153.6
 via2 36.68 154.4
+# A second source tap for each side, so that every unit's source lies within 3 um
+# of a tap: each side's stage-1 current (60 uA) then meets the same strap resistance
+foreach {x y0 net} {44.0 153.6 src1p 19.0 154.4 src1n} {
+    riser $x $y0 [dict get $tracks $net]
+    reach $net $x
+}
 foreach name {M1a_0 M1a_1} {
     gate $name [dict get $tracks fin_p]
     reach fin_p $geo($name,x)
@@ -248,6 +254,18 @@ foreach {name x w l bottom top} $resistors {
             reach $top [expr {$x + 1.8}]
         }
     }
+}
+
+# Stage 1's DC currents cross the channel on metal 4 rather than along the
+# 0.32 um tracks (0.39 Ohm per um): RL1a's 0.1 mA to the mid_n drains 36 um away
+# would drop 1.3 mV there against 0.2 mV on mid_p, and Rt1b's 64 uA from src1n 13
+# um away 0.3 mV, an offset of about 4 mV at the output. Each 1 um metal 4 line
+# joins the resistor's riser to the drain's or source's riser above the tracks.
+foreach {net x_res x_dev y} {src1n 23.6 36.68 188.0} {
+    rect m3 [expr {$x_dev - 0.2}] [dict get $tracks $net] [expr {$x_dev + 0.2}] [expr {$y + 0.21}]
+    via3 $x_dev $y
+    via3 $x_res $y
+    rect m4 [expr {min($x_res, $x_dev) - 0.2}] [expr {$y - 0.5}] [expr {max($x_res, $x_dev) + 0.2}] [expr {$y + 0.5}]
 }
 
 # Take fin_p (metal 4) and fin_n (metal 5) from the array up to their tracks
@@ -363,10 +381,48 @@ rect m1 0.0 [expr {$y_vss_low - 0.97}] 300.0 $y_vss_low
 rect m1 [expr {$x_vss - 0.15}] [expr {$y_vss_low - 0.97}] [expr {$x_vss + 0.15}] [expr {$y_vss_top + 0.2}]
 rect m1 [expr {$x_vss_vote - 0.15}] $y_vss_a [expr {$x_vss_vote + 0.15}] 212.0
 via1 $x_vss $y_vss_top
-rect m2 0.0 [expr {$y_vss_top - 0.3}] 260.0 [expr {$y_vss_top + 0.3}]
 rect m2 0.0 [expr {$y_vdd_top - 0.3}] 203.0 [expr {$y_vdd_top + 0.3}]
 via1 62.0 $y_vdd_c
 rect m2 61.6 [expr {$y_vdd_c - 0.16}] 62.4 [expr {$y_vdd_top + 0.3}]
+
+# The vss trunk: 12 um of metal 3 right of the Ccal array, from the lowest vss line
+# to the top rail, where the port sits. Every ground current meets it through a
+# strap of its own, so no tail's source sits on another's return current.
+set trunk_left 245.5
+set trunk_right 257.5
+rect m3 $trunk_left [expr {$y_vss_low - 0.97}] $trunk_right [expr {$y_vss_top + 2.4}]
+rect m1 $trunk_left [expr {$y_vss_low - 0.97}] $trunk_right [expr {$y_vss_low + 0.115}]
+via1_area [expr {$trunk_left + 0.2}] [expr {$y_vss_low - 0.8}] [expr {$trunk_right - 0.2}] [expr {$y_vss_low - 0.1}]
+via2_area [expr {$trunk_left + 0.2}] [expr {$y_vss_low - 0.75}] [expr {$trunk_right - 0.2}] [expr {$y_vss_low - 0.15}]
+
+# Tail row: the vss line under the rings of Mtail1a, Mtail1b, Mbias, Mpref, Mtail2a
+# and Mtail2b (0.29 mA) gets metal 1 down to 137.5, a via1 row along its length
+# (about 800 cuts), metal 2, a via2 row (about 640 cuts) and a 3.3 um metal 3 strap
+# into the trunk: 0.2 mV between the two halves of stage 2, 87 um apart.
+rect m1 0.0 [expr {$y_vss_a - 0.9}] $trunk_right [expr {$y_vss_a + 0.115}]
+rect m2 0.3 [expr {$y_vss_a - 1.8}] $trunk_right [expr {$y_vss_a - 0.3}]
+via1_area 0.5 [expr {$y_vss_a - 0.65}] [expr {$trunk_right - 0.2}] [expr {$y_vss_a - 0.39}]
+via2_area 0.5 [expr {$y_vss_a - 1.65}] [expr {$trunk_right - 0.2}] [expr {$y_vss_a - 1.37}]
+rect m3 0.3 [expr {$y_vss_a - 4.6}] $trunk_right [expr {$y_vss_a - 1.3}]
+
+# Top vss rail: 2.4 um of metal 2 under 2.4 um of metal 3, joined by a via2 row,
+# for the 0.3 mA of Rt1a, Rt1b, RLlowp and RLlown
+rect m2 0.0 [expr {$y_vss_top - 0.3}] $trunk_right [expr {$y_vss_top + 2.1}]
+rect m3 0.0 [expr {$y_vss_top - 0.3}] $trunk_right [expr {$y_vss_top + 2.1}]
+via2_area 0.3 [expr {$y_vss_top + 1.2}] [expr {$trunk_right - 0.2}] [expr {$y_vss_top + 1.9}]
+
+# vdd: the top rail widened to 4.1 um of metal 2 (11 mA) over the whole row, a
+# metal 2 strip on the pfet rings' vdd line with a via1 row (about 600 cuts), and
+# five metal 3 feeds between them on via2 rows, so that Mpdiode and the four
+# Mpsrc cells (0.23 mA) take their sources from one low-resistance line
+rect m2 0.0 [expr {$y_vdd_top - 3.8}] $trunk_right [expr {$y_vdd_top + 0.3}]
+rect m2 61.0 [expr {$y_vdd_c - 0.1}] 253.0 [expr {$y_vdd_c + 0.6}]
+via1_area 61.3 [expr {$y_vdd_c + 0.12}] 252.7 [expr {$y_vdd_c + 0.38}]
+foreach x {90.0 130.0 170.0 215.0 238.0} {
+    rect m3 [expr {$x - 1.0}] [expr {$y_vdd_c - 0.1}] [expr {$x + 1.0}] [expr {$y_vdd_top + 0.3}]
+    via2_area [expr {$x - 0.94}] [expr {$y_vdd_c + 0.11}] [expr {$x + 0.94}] [expr {$y_vdd_c + 0.39}]
+    via2_area [expr {$x - 0.94}] [expr {$y_vdd_top - 3.3}] [expr {$x + 0.94}] [expr {$y_vdd_top - 0.2}]
+}
 
 # Name the inner nodes that benches probe; these labels make no ports
 foreach net {fin_p fin_n} {
@@ -377,7 +433,7 @@ foreach net {fin_p fin_n} {
 
 # Label the remaining ports on metal
 port_label vdd m2 1.0 [expr {$y_vdd_top - 0.3}] 3.0 [expr {$y_vdd_top + 0.3}]
-port_label vss m1 1.0 [expr {$y_vss_low - 0.97}] 3.0 [expr {$y_vss_low - 0.17}]
+port_label vss m3 $trunk_left [expr {$y_vss_top + 0.5}] $trunk_right [expr {$y_vss_top + 2.1}]
 port_label cal m2 200.0 [expr {$y_cal - 0.16}] 201.0 [expr {$y_cal + 0.16}]
 port_label bypass m2 40.0 [expr {$y_bypass_gate - 0.16}] 41.0 [expr {$y_bypass_gate + 0.16}]
 port_label ibias m2 100.0 [expr {$y_ibias - 0.16}] 101.0 [expr {$y_ibias + 0.16}]

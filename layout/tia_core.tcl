@@ -67,6 +67,7 @@ set y_stage [expr {$y_cascode + 12.0}]
 set y_load [expr {$y_stage + 7.5}]
 set y_vdd [expr {$y_load + 31.5}]
 set y_bias 12.0
+set x_spine 62.0
 
 # Place the tail Mtail1 under the pair's centre
 # Its gates are contacted below, so the tref bus runs under the ring, and the
@@ -75,9 +76,19 @@ nfet Mtail1 $x_centre $y_tail 10 0.5 64 topc 0 botc 1 viagt 100
 set tail_left [column $x_centre 0.5 64 0]
 set tail_right [column $x_centre 0.5 64 64]
 rect m1 [expr {$tail_left - 0.115}] [expr {$y_tail - 6.4}] [expr {$tail_right + 0.115}] [expr {$y_tail - 5.005}]
-for {set k 0} {$k <= 64} {incr k 2} {
-    set x [column $x_centre 0.5 64 $k]
-    rect m1 [expr {$x - 0.115}] [expr {$y_tail + 5.0}] [expr {$x + 0.115}] [expr {$y_tail + 5.6}]
+
+# Strap the tail sources on metal 2 across the lower half of the fingers
+# 1.6 mA: 33 source columns of 13 via1 cuts (50 uA a column), a 4.6 um metal 2
+# strap, and four metal 3 drops of 1.2 um (6.8 mA per um) to the vss rail, each on
+# 18 via2 cuts above and 6 on the rail (0.07 mA a cut). The ring keeps its own tie,
+# which carries no tail current.
+rect m2 [expr {$tail_left - 0.3}] [expr {$y_tail - 4.9}] [expr {$tail_right + 0.3}] [expr {$y_tail - 0.3}]
+tap_columns $x_centre 0.5 64 0 [expr {$y_tail - 4.8}] [expr {$y_tail - 0.4}]
+foreach dx {-19.0 -6.5 6.5 19.0} {
+    set x [expr {$x_centre + $dx}]
+    rect m3 [expr {$x - 0.6}] 0.2 [expr {$x + 0.6}] [expr {$y_tail - 0.4}]
+    via2_area [expr {$x - 0.34}] [expr {$y_tail - 4.4}] [expr {$x + 0.34}] [expr {$y_tail - 0.8}]
+    via2_area [expr {$x - 0.34}] 0.3 [expr {$x + 0.34}] 1.5
 }
 
 # Strap the tail drains to src
@@ -244,11 +255,12 @@ foreach sign {1 -1} {
     riser [expr {$x_centre + $sign * 0.9}] [expr {$y_cascode + 3.8}] [expr {$y_stage + 6.8}]
 }
 
-# Tie the sources of Mtail2 and Mcmdiode to their lower ring sides
-for {set k 0} {$k <= 6} {incr k 2} {
-    set x [column $x_tail2 0.5 6 $k]
-    rect m1 [expr {$x - 0.115}] [expr {$y_stage - 4.6}] [expr {$x + 0.115}] [expr {$y_stage - 4.1}]
-}
+# Strap the sources of Mtail2 on metal 2 over its upper half and run the strap to
+# the spine: 0.57 mA on 4 columns of 6 via1 cuts, 2.2 um of metal 2 (6.2 mA) and 16
+# via2 cuts into the spine. Mcmdiode's 24 uA source leaves on its lower ring side,
+# which meets the spine through Mtail2's ring bar.
+rect m2 [expr {[column $x_tail2 0.5 6 0] - 0.3}] [expr {$y_stage + 1.3}] [expr {$x_spine + 0.75}] [expr {$y_stage + 3.5}]
+tap_columns $x_tail2 0.5 6 0 [expr {$y_stage + 1.4}] [expr {$y_stage + 3.4}]
 set x [column $x_diode 0.5 1 1]
 rect m1 [expr {$x - 0.115}] [expr {$y_stage - 1.6}] [expr {$x + 0.115}] [expr {$y_stage - 1.1}]
 rect m1 [expr {$x_tail2 + 2.8}] [expr {$y_stage - 4.745}] [expr {$x_tail2 + 3.1}] [expr {$y_stage - 1.515}]
@@ -269,19 +281,27 @@ foreach {name x w l} $loads {
 }
 
 # Land x1a, outp, x1b and outn on the lower terminals
+# R1a and R1b carry 0.75 mA, R2a and R2b 0.29 mA: a via1 row across each head
+# (16 or 7 cuts) and two via2 cuts beside the riser's own (0.25 mA a cut at most).
 foreach {name x w l} $loads {
-    landing $x [expr {$y_load + 1.73}]
+    head_landing $x [expr {$y_load + 1.73}] [expr {$w / 2.0 - 0.3}] 2
 }
 riser [expr {$x_centre - 8.115}] [expr {$y_stage + 6.1}] [expr {$y_load + 1.73}]
 riser [expr {$x_centre - 2.225}] [expr {$y_stage + 2.65}] [expr {$y_load + 1.73}]
 riser [expr {$x_centre + 3.665}] [expr {$y_stage + 6.8}] [expr {$y_load + 1.73}]
+# x1a and x1b take 0.75 mA from their rails: two more via2 cuts at each foot
+via2_area [expr {$x_centre - 8.455}] [expr {$y_stage + 5.96}] [expr {$x_centre - 7.775}] [expr {$y_stage + 6.24}]
+via2_area [expr {$x_centre + 3.325}] [expr {$y_stage + 6.66}] [expr {$x_centre + 4.005}] [expr {$y_stage + 6.94}]
 riser [expr {$x_centre + 9.555}] [expr {$y_stage - 0.5}] [expr {$y_load + 1.73}]
 
 # Feed the upper terminals from the vdd rail
+# A via1 array of 5 rows across each head (up to 80 cuts) and a 2 um metal 2 feed
+# (5.6 mA) for the 0.75 or 0.29 mA of each load.
 foreach {name x w l} $loads {
     set y [expr {$y_load + $l + 3.73}]
-    via1 $x $y 1.2
-    rect m2 [expr {$x - 0.4}] [expr {$y - 0.6}] [expr {$x + 0.4}] $y_vdd
+    set half [expr {$w / 2.0 - 0.3}]
+    via1_area [expr {$x - $half}] [expr {$y - 0.8}] [expr {$x + $half}] [expr {$y + 0.8}]
+    rect m2 [expr {$x - 1.0}] [expr {$y - 0.8}] [expr {$x + 1.0}] $y_vdd
 }
 
 # Place Cc across the outputs, top plate on outp
@@ -307,7 +327,6 @@ rect m1 $loop [expr {$y_pair - 5.39}] [expr {$loop + 0.4}] [expr {$y_pair + 5.39
 
 # Channel between the signal path and the bias block
 puts "drawing the bias block"
-set x_spine 62.0
 set x_cmgate 68.0
 set x_vcas 70.5
 
@@ -492,7 +511,12 @@ via3 124.0 [expr {$y_vcas - 0.8}]
 rect m4 123.8 [expr {$y_cvcas + 4.6}] 124.2 [expr {$y_vcas - 0.8}]
 
 # Draw the supply rails, vss along the bottom and vdd along the top
+# Under the signal path the vss rail has metal 3 over its metal 2, joined by a
+# via2 row (about 420 cuts): 0.018 Ohm per um for the 1.6 mA tail that enters it
+# through the four drops, so the rail is about 1 mV above the port under the tail.
 rect m2 0.0 0.0 150.0 2.0
+rect m3 0.5 0.2 [expr {$tail_right + 0.6}] 1.8
+via2_area 0.9 0.35 [expr {$tail_right + 0.3}] 1.65
 rect m2 [expr {$x_centre - 8.6}] $y_vdd 148.5 [expr {$y_vdd + 2.0}]
 
 # Drop the capacitor bottom plates to vss
@@ -503,19 +527,41 @@ foreach {x top} [list [expr {$x_cvref - 14.93}] [expr {$y_cvref - 15.1}] 120.0 [
 
 # Drop the bias sources and Rrep to vss
 set drops [list 74.0 [expr {$y_bias - 4.6}] 90.0 [expr {$y_bias - 4.6}] 100.0 [expr {$y_bias - 4.6}] \
-                107.0 [expr {$y_bias - 4.6}] [column $x_tref 0.5 4 0] [expr {$y_bias - 2.4}] \
-                [column $x_tref 0.5 4 4] [expr {$y_bias - 2.4}] $x_rrep 5.0]
+                107.0 [expr {$y_bias - 4.6}] $x_rrep 5.0]
 foreach {x top} $drops {
     rect m1 [expr {$x - 0.2}] 0.8 [expr {$x + 0.2}] $top
     via1 $x 1.0
 }
+
+# Take Mtref's source from the middle of the tail's source strap, not from the
+# rail, so that the rail's drop under the tail does not add to the tail's gate
+# drive: 40 uA on 1.2 um of metal 4 and via arrays at both ends (0.3 mV in all)
+set x_kelvin [column $x_tref 0.5 4 0]
+set x_kelvin_end [column $x_tref 0.5 4 4]
+foreach x [list $x_kelvin $x_kelvin_end] {
+    rect m1 [expr {$x - 0.2}] 2.45 [expr {$x + 0.2}] [expr {$y_bias - 2.4}]
+}
+rect m1 [expr {$x_kelvin - 0.2}] 2.45 [expr {$x_kelvin_end + 0.2}] 3.0
+rect m2 [expr {$x_kelvin - 0.2}] 2.45 [expr {$x_kelvin_end + 0.2}] 4.6
+via1_area $x_kelvin 2.6 $x_kelvin_end 2.86
+via2_area $x_kelvin 3.3 $x_kelvin_end 3.58
+rect m3 [expr {$x_kelvin - 0.2}] 3.2 [expr {$x_kelvin_end + 0.2}] 4.6
+via3_area $x_kelvin 4.0 $x_kelvin_end 4.32
+rect m4 [expr {$x_centre - 0.5}] 3.3 [expr {$x_kelvin_end + 0.2}] 4.5
+via3_area [expr {$x_centre - 0.34}] 3.5 [expr {$x_centre + 0.34}] 4.3
+rect m3 [expr {$x_centre - 0.4}] 3.4 [expr {$x_centre + 0.4}] [expr {$y_tail - 0.8}]
+via2_area [expr {$x_centre - 0.34}] [expr {$y_tail - 4.4}] [expr {$x_centre + 0.34}] [expr {$y_tail - 0.8}]
 
 # Join the vss buses of Mtail1 and Mtail2 to the rail through a spine
 rect m1 [expr {$x_centre + 25.0}] [expr {$y_tail + 5.515}] [expr {$x_spine + 0.5}] [expr {$y_tail + 5.745}]
 rect m1 [expr {$x_tail2 + 3.1}] [expr {$y_stage - 4.745}] [expr {$x_spine + 0.5}] [expr {$y_stage - 4.515}]
 landing $x_spine [expr {$y_tail + 5.63}]
 landing $x_spine [expr {$y_stage - 4.63}]
-riser $x_spine 1.0 [expr {$y_stage - 4.63}]
+# The spine: 1.5 um of metal 3 (10 mA) from Mtail2's source strap to the vss
+# rail, on 16 via2 cuts at the top and 12 on the rail
+rect m3 [expr {$x_spine - 0.75}] 0.2 [expr {$x_spine + 0.75}] [expr {$y_stage + 3.5}]
+via2_area [expr {$x_spine - 0.74}] [expr {$y_stage + 1.5}] [expr {$x_spine + 0.74}] [expr {$y_stage + 3.3}]
+via2_area [expr {$x_spine - 0.74}] 0.3 [expr {$x_spine + 0.74}] 1.5
 
 # Column left of the signal path: input clamps, output floors and their bias
 puts "drawing the clamps and floors"

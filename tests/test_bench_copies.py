@@ -22,7 +22,7 @@ def device_lines(path):
 def test_stability_and_leakage_benches_repeat_the_feedback_network():
     cell = device_lines("cells/tia.spice")
     assert sorted(cell) == sorted(DEVICES), "tia.spice lacks a feedback device"
-    for deck in ("benches/stability.sp", "benches/blocks/tia_leak.sp"):
+    for deck in ("benches/stability.inc", "benches/blocks/tia_leak.sp"):
         print("comparing", deck, "with cells/tia.spice")
         bench = device_lines(deck)
         for name in DEVICES:

@@ -91,24 +91,29 @@ and stage 2's were shortened (`doc/failures.rst`, Bandwidth after drawing).
 ## Results
 
 These figures come from the run of `make signoff` made on 2026-12-23 on the
-cells, layout, model, logic and benches of this release. It ran `signoff
-run` on the six configurations in `signoff/`. Each drawn block's verdict was
-`SIGNOFF PASS`. The channel met every row but the two supply-step rows, met
-its three goals and caught its three planted faults; with those two rows in
-`signoff/pending` its verdict is `SIGNOFF OPEN`, which is not a sign-off.
+cells, layout, model, logic and benches of this release, with the TIA core's
+two configurations run again once their benches had been split between them.
+It ran `signoff run` on the nine configurations in `signoff/`. bias, idac6,
+tia_core and the rail configurations of the TIA core, the DAC and the channel
+ended in `SIGNOFF PASS`; postamp and comparator in `SIGNOFF OPEN`, each with
+its rail row pending. The channel met every row but the two supply-step
+rows, met its three goals and caught its three planted faults; with those
+two rows in `signoff/pending` its verdict is `SIGNOFF OPEN`, which is not a
+sign-off. With the TIA core and the post-amplifier extracted with wire
+resistance, the channel's bandwidth at ss_hot was 13.25 MHz.
 The table of every row, with its worst value, corner and source, is
 `doc/results_table.rst` in the datasheet, written from that run by `make
 plots`.
 
 Every channel row simulates all five blocks extracted (capacitance only).
 Over tt, ss_cold, ss_hot and ff_cold the transimpedance was 1193 to
-1688 kOhm, the bandwidth 13.2 to 17.3 MHz, the input-referred noise 4.54 to
-5.97 nA rms, the vote noise with cal high 1.33 to 1.44 mV and the power
+1688 kOhm, the bandwidth 13.2 to 17.2 MHz, the input-referred noise 4.53 to
+5.96 nA rms, the vote noise with cal high 1.33 to 1.44 mV and the power
 6.53 mW at tt. The comparator input settled from power-up within 1.54 us of
 the supply ramp (ss_hot), and calibration ended 8.93 us after reset release.
 Over 40 mismatch samples at each slow corner the transient trim with no
 input current left at most 2.44 mV and the DC search at most 1.78 mV. The
-model's bandwidth was within 0.09 to 1.37 % of the transistors'. The goals
+model's bandwidth was within 0.08 to 1.52 % of the transistors'. The goals
 read 96.8 mV for offset_cover_mv, 22.9 % for startup_comparator_margin_pct
 and 10.7 % for calibration_time_margin_pct.
 
@@ -180,8 +185,30 @@ machines and is not part of this repository. It runs the benches of
 and holds each figure to the specification's limits in
 `signoff/pukari.limits.toml`. `signoff/tia_core.toml`,
 `signoff/postamp.toml`, `signoff/idac6.toml`, `signoff/comparator.toml` and
-`signoff/bias.toml` judge each drawn block alone: DRC, LVS, capacitance
-extraction, its LEF and one row against its own locked limits. Only a run whose last line is `SIGNOFF PASS`
+`signoff/bias.toml` judge each drawn block alone: DRC, LVS, extraction, its
+LEF and one row against its own locked limits. Each block's rails are judged
+on Magic's resistance extraction (wire resistance as well as capacitance) by
+rail rows of the project's own, which `benches/rails.py` measures by running
+one deck of `benches/rails/` on that extraction and on the schematic: the
+TIA core's supply current within 2 % and its closed-loop bandwidth within
+3 %, the post-amplifier's output offset with nominal devices within 2 mV and
+its output common mode from 1.0 to 1.35 V, the comparator's supply current,
+the DAC's full-scale current and the bias tree's five output currents within
+2 %. The post-amplifier's, the comparator's and the bias tree's own
+configurations extract resistance for all their rows. On that extraction the
+TIA core's loop bench did not reach its operating point at ff_cold in 14
+minutes and the DAC's codes bench needs about five minutes an operating
+point, so `signoff/tia_core.toml` and `signoff/idac6.toml` keep capacitance
+only for their locked rows, and their rail rows run in
+`signoff/tia_core_rails.toml` and `signoff/idac6_rails.toml`.
+
+The channel's rows simulate the blocks' merged capacitance-only extractions,
+which run four to five times faster; with all five blocks extracted with
+resistance the channel's operating point takes far longer than a CI run
+allows. The row with the least margin, the bandwidth at ss_hot, runs once more
+in `signoff/pukari_rails.toml` with the TIA core and the post-amplifier,
+whose rails carry the channel's current, extracted with resistance, and must
+stay 5 % above the 12 MHz limit. Only a run whose last line is `SIGNOFF PASS`
 is signed off. While items stand in `signoff/pending`, the verdict is
 `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -267,7 +294,7 @@ Magic's DRC crashes on the TIA core's layout in a bare environment
 | `make dies LABEL=after` | the residual of each of the 40 fixed-seed dies at ss_cold and ss_hot, read from the last `make signoff` run into `results/die_residuals.txt` under the label (outside CI) |
 | `make plots` | the datasheet's curves and tables in `doc/`, from the last `make signoff` and `make record` |
 | `make crossings` | each block's shortest bench and the channel's ac and noise at the corner crossings, into `results/crossings.txt` (outside CI) |
-| `make signoff` | the layout and extractions, then `signoff run` on each configuration in `signoff/` |
+| `make signoff` | the layout and extractions, then `signoff run` on each configuration in `signoff/`, two at a time (`SIGNOFF_JOBS`), each into `build/logs/NAME.log`, printed in turn when all have ended |
 | `make unit` | the Python tests of the measurements, fits and scripts |
 | `make test` | the project's test command: logic and model build, unit tests, pending list, sign-off |
 
@@ -327,10 +354,14 @@ transistors, 85 C and low passives, against its 6 nA. The binding noise row
 Every row that is not met, and every part of the specification not yet
 built, stands in `signoff/pending`, which CI prints. In this release it
 holds the two supply-step rows (supply_step_pulses and
-supply_step_excursion), the faults of the review of the drawn blocks that
-concern the layouts' wiring, rings and pins (D1 to D4, D7 and P5), and the
-specification's walk compensation and transient-recording mode, which are
-not built yet. Both start-up goals of `signoff/pukari.toml` are met:
+supply_step_excursion), the comparator's rail row (its supply current falls
+by up to 2.4 % with wire resistance extracted, against 2 %), the faults of
+the review of the drawn blocks that concern rings, pins and Ccal's edge
+columns (D3, D4 and D7), the drawn feedback network, the datasheet's items
+for an integrator (M4, M5), the post-amplifier's rail offset (2.12 mV at
+ss_cold against 2 mV), the TIA core's and the DAC's locked rows on the
+resistance extraction, and the specification's walk compensation and
+transient-recording mode, which are not built yet. Both start-up goals of `signoff/pukari.toml` are met:
 calibration ends 8.93 us after reset release, 10.7 % inside its 10 us limit,
 and the comparator input settles within 1.54 us of the supply ramp, 22.9 %
 inside the 2.0 us startup_comparator limit.
