@@ -25,7 +25,7 @@ BLOCKS = {
     "tia_core": {"compared": ["idd_ma", "bw_mhz"], "printed": ["out_cm_v"]},
     "postamp": {"compared": ["supply_ma", "gain"], "printed": ["offset_mv", "out_cm_v"]},
     "comparator": {"compared": ["supply_ma"], "printed": []},
-    "idac6": {"compared": ["full_scale_ua"], "printed": ["supply_ma"]},
+    "idac6": {"compared": ["full_scale_ua"], "printed": []},
     "bias": {"compared": ["ib_tia_ua", "ib_post_ua", "ib_trim_ua", "ib_thr_ua", "ib_cmp_ua"],
              "printed": []},
 }
@@ -59,6 +59,16 @@ def run(block, netlist, label, header, directory):
         fail(str(error))
 
 
+def wire_resistors(netlist):
+    """Resistors in the extracted netlist that are wires, not kit devices."""
+    count = 0
+    with open(netlist, errors="replace") as handle:
+        for line in handle:
+            if line[:1] in "Rr" and "sky130_fd_pr" not in line:
+                count += 1
+    return count
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BLOCKS:
         fail(f"give one block of {', '.join(BLOCKS)}")
@@ -72,6 +82,10 @@ def main():
     for key in ("header", "netlist"):
         if not os.path.isfile(found[key]):
             fail(f"{names[key]} names no file: {found[key]}")
+    # the rows judge the drawn rails, so an extraction without wire resistance
+    # (parasitics = "c") must not pass them as unchanged
+    if wire_resistors(found["netlist"]) == 0:
+        fail(f"{found['netlist']} holds no wire resistance; extract with parasitics = \"rc\"")
     schematic = os.path.join(ROOT, "cells", f"{block}.spice")
 
     drawn = run(block, found["netlist"], "extracted", found["header"], found["dir"])

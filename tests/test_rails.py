@@ -50,3 +50,19 @@ def test_every_block_has_a_deck():
     import rails
     for block in rails.BLOCKS:
         assert (ROOT / "benches" / "rails" / f"{block}.sp").is_file()
+
+
+def test_netlist_without_wire_resistance_fails(tmp_path):
+    """A capacitance-only extraction would show no change at all, so it is refused."""
+    environment = bare_environment()
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias vdd vss\nC0 vdd vss 1f\n"
+                       "X1 vdd vss vss sky130_fd_pr__res_high_po_1p41 l=10\n.ends\n")
+    environment.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path))
+    result = run(["bias"], environment)
+    assert result.returncode != 0
+    assert "holds no wire resistance" in result.stdout
+    assert "_change_pct" not in result.stdout
