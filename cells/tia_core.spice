@@ -62,8 +62,8 @@ XCvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; cascode gate decoupling
 * Each clamp conducts once its input passes the supply, so a 1 mA echo peaks near vdd + 0.1 V.
 * Mclrep is one finger of the clamp at 10 uA from the supply, so clq sits where a clamp would pass
 * 300 uA with its source at vdd. At the idle input, 0.7 to 1.1 V below the supply and with the
-* well's back bias, a clamp passes about 1 pA, mostly junction leakage. Mcln on the dummy matches
-* the input's capacitance and leakage, so both reach the outputs as common mode.
+* well's back bias, a clamp is off. Mcln on the dummy matches the input's capacitance and
+* leakage, so both reach the outputs as common mode.
 XMclp vss clq inp vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; 1 mA at about vdd + 0.1 V, 70 fF at idle
 XMcln vss clq inn vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matched to Mclp
 XMclrep clq clq vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one clamp finger

@@ -132,6 +132,10 @@ Operating conditions
    * - Load on stop
      - one logic input
      - 20 fF
+   * - Supply ramp and rst_n release
+     - supply from 0 V in 1 us or longer, rst_n released at the end of the
+       ramp or later
+     - 0 V to the supply in 1 us, rst_n released at its end
 
 The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, resistors
 and capacitors high), ss_hot (slow, 1.62 V, 85 C, high) and ff_cold (fast,
@@ -157,7 +161,7 @@ last five judge each extracted block alone in its own configuration.
 
 The channel draws 6.53 mW at 1.8 V and 27 C, idle after calibration. Its
 transimpedance at the comparator input is 1.19 to 1.69 MOhm and its
-bandwidth 13.2 to 17.3 MHz over the corners, with 4.54 to 5.97 nA rms of
+bandwidth 13.2 to 17.2 MHz over the corners, with 4.53 to 5.96 nA rms of
 input-referred noise from 1 kHz to 200 MHz. The threshold for the detect rows
 is the smallest code whose shift at the comparator input is at least five
 times the output rms noise of the same run. A 200 nA, 10 ns echo fires
@@ -176,11 +180,12 @@ charge. Two features of the TIA core keep such echoes to one pulse:
 - A pfet clamp on each TIA input conducts once the input passes the supply
   and holds it within 0.11 V of vdd at 1 mA. Its gate is biased by
   one clamp finger at the supply, and a matched clamp sits on the dummy
-  input, so both inputs see the same capacitance and leakage. At idle the
-  core draws at most 1.05 pA from either input, mostly junction leakage
-  of the clamps, and 3.8 pA at ff, 85 C (``tia_leak``, input_leakage and
-  input_leakage_hot). The clamps add about 100 fF to the core's input
-  capacitance at 1 MHz (331 to 428 fF, schematic ``tia_leak`` at tt).
+  input, so both inputs see the same capacitance and leakage. The
+  ``tia_leak`` figures of the input_leakage and input_leakage_hot rows are
+  set by ngspice's gmin across each junction, so they do not measure the
+  input leakage; at 85 C the core draws more than they show. The clamps
+  add about 100 fF to the core's input capacitance at 1 MHz (331 to
+  428 fF, schematic ``tia_leak`` at tt).
 - A floor follower on each TIA output supplies current once its output
   falls about 0.2 V below idle. While an echo shuts off the common-mode
   sense, the common-mode loop draws several times the idle tail current;
@@ -290,23 +295,25 @@ Start-up calibration
 After reset release the logic raises cal, which switches Ccal in ahead of
 post-amplifier stage 1 and narrows the channel to about 1 MHz, switches
 capacitors onto stage 1's loads and stage 2's outputs that narrow the
-post-amplifier's own noise to about 15 MHz, and waits 9 cycles for the
-channel to settle from power-up. Through the wait it also holds bypass high,
-which bridges each Rs with a pfet, so that Ccal follows the TIA's
-power-up directly instead of through its 150 to 190 ns filter and holds
-none of it when the search begins; bypass drops when the first trial sets
-b5, two cycles before that trial's first vote. The logic then tries b5 down
-to b0 and last the half unit. Each trial sets its bit, waits one settling cycle and
+post-amplifier's own noise to about 15 MHz, and waits 9 cycles for the channel
+to settle from power-up. That wait was shown with the supply ramped over 1 us
+and rst_n released at the end of the ramp; after a 20 ns ramp with rst_n
+released at its end, the channel is still settling through the first trial's
+votes, which can then decide wrongly. Through the wait the logic also holds
+bypass high, which bridges each Rs with a pfet, so that Ccal follows the TIA's
+power-up directly instead of through its 150 to 190 ns filter and holds none
+of it when the search begins; bypass drops when the first trial sets b5, two
+cycles before that trial's first vote. The logic then tries b5 down to b0 and
+last the half unit. Each trial sets its bit, waits one settling cycle and
 counts eight synchronised comparator decisions after the synchroniser's two
 cycles of latency. A bit is kept when five or more of the eight still show
-stop low, the side it has at code zero. The search leaves the comparator
-input between minus half an LSB and zero, so the logic then raises the
-quarter unit, which centres the residual on zero. It drops cal and loads the
-threshold from thr_set, and done rises 90 cycles after reset release
-(8.93 us with a clock whose first edge comes 25 ns after release). at_limit
-rises with done when the search ended at code 0 with half low or at code 63
-with half high, which tells you that the offset may lie beyond the trim
-range.
+stop low, the side it has at code zero. The search leaves the comparator input
+between minus half an LSB and zero, so the logic then raises the quarter unit,
+which centres the residual on zero. It drops cal and loads the threshold from
+thr_set, and done rises 90 cycles after reset release (8.93 us with a clock
+whose first edge comes 25 ns after release). at_limit rises with done when the
+search ended at code 0 with half low or at code 63 with half high, which tells
+you that the offset may lie beyond the trim range.
 
 From then on the logic copies thr_set into thr at every rising clock edge,
 so you can change the threshold while the channel runs. The new code reaches
@@ -328,9 +335,10 @@ sample ended beyond 4 mV (worst -3.23 mV at ss_cold and 3.56 mV at ss_hot),
 the residual's sigma was 1.18 and 1.15 mV, and calibration ended within
 8.93 us in every sample. Before the quarter step, the search itself had
 left 3 and 4 samples beyond 4 mV. The model starts settled, so the record
-holds no start-up drift; on the 40 transistor dies at each slow corner the
-comparator input moves by at most 0.074 mV from the fifth MSB vote to the
-last (msb_drift_samples, at most 0.25 mV).
+holds no start-up drift; on the 40 transistor dies at each slow corner, with
+the supply ramped over 1 us and rst_n released at its end, the comparator
+input moves by at most 0.075 mV from the fifth MSB vote to the last
+(msb_drift_samples, at most 0.25 mV).
 
 Channel model
 -------------
@@ -396,7 +404,7 @@ Known limits
   schematics with estimated wire loads. Density and antenna rules were not
   run on any block.
 - A supply step of 0.18 V in 10 ns, idle after calibration, moves the
-  comparator input by 3.1 mV at tt and by 196 to 246 mV at ss_cold, ss_hot
+  comparator input by 4.8 mV at tt and by 197 to 247 mV at ss_cold, ss_hot
   and ff_cold, where it fires one or two false stop pulses
   (``supply_step``). The dummy's MIM, 11.5 % off a fixed APD capacitance at
   those corners, turns the step's common-mode kick into a differential
@@ -405,9 +413,10 @@ Known limits
 - The channel model has no input clamp or output floor, so it is not valid
   above the TIA's linear range.
 - The channel model starts settled and has no Rs bypass, so the 200-sample
-  record holds no power-up transient. The transistor runs bound it: on the
-  40 dies at each slow corner the comparator input moves by at most 0.08 mV
-  from the fifth MSB vote to the last (msb_drift_mv in
+  record holds no power-up transient. The transistor runs bound it for a
+  supply ramped over 1 us with rst_n released at its end: on the 40 dies at
+  each slow corner the comparator input moves by at most 0.08 mV from the
+  fifth MSB vote to the last (msb_drift_mv in
   ``results/die_residuals.txt``).
 - The 200-sample record is a sample, not a bound: with the draws of the
   previous release it had one sample at each slow corner beyond 4 mV after

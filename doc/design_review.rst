@@ -421,8 +421,14 @@ not yet covered and stand in the pending list.
        and at 300 uA the channel fired twice with the input within the
        rails. An input clamp must stay off at 0.92 V idle at ff, 85 C with
        leakage far below 1 nA.
-     - D6's fix in the TIA core. Each clamp passes at most a few pA at idle,
-       mostly junction leakage, and the core's input capacitance at 1 MHz
-       grew from 331 to 428 fF (schematic, ``tia_leak`` at tt).
+     - D6's fix in the TIA core. Each clamp is off at idle, and the core's
+       input capacitance at 1 MHz grew from 331 to 428 fF (schematic,
+       ``tia_leak`` at tt).
      - D6's rows; ``noise`` at every corner; ``tia_leak`` (input_leakage
        and input_leakage_hot).
+   * - S1
+     - minor
+     - The start wait was shown only after a 1 us supply ramp, and the
+       input-leakage figures were set by gmin.
+     - README and datasheet now state that ramp and withdraw those figures.
+     - No run; wording only.

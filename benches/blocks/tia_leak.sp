@@ -1,8 +1,8 @@
 TIA input leakage and capacitance at idle
 * The core's inputs are reached through 0 V sources, so the feedback network is
 * copied line for line from tia rather than included. Any change to tia must be
-* made here too. At idle the input clamps are off, and what the core draws from
-* each input is their leakage together with the junctions of the input wiring.
+* made here too. At idle the input clamps are off. What the core draws from each
+* input is set by ngspice's gmin across each junction, so it is not the input leakage.
 
 Vss vss 0 0
 Vdd vdd vss {vdd}

@@ -120,11 +120,12 @@ and 10.7 % for calibration_time_margin_pct.
 Echoes of 200 nA, 20 uA, 100 uA, 300 uA and 1 mA each gave one stop pulse at
 every corner, the input peaked at most 0.107 V over the supply (ss_hot) and
 the comparator input was back within 0.014 mV of its baseline 1 us after
-each echo. The TIA core drew at most 1.05 pA from either input at idle, and
-3.8 pA at ff, 85 C. A supply step of 0.18 V in 10 ns moved the comparator
-input by 3.1 mV at tt with no stop, but by 196 to 246 mV with one or two
-false stops at ss_cold, ss_hot and ff_cold (`doc/failures.rst`, Supply step
-through the drawn blocks).
+each echo. The tia_leak figures of the input_leakage rows are set by
+ngspice's gmin across each junction, so they do not measure the input
+leakage; at 85 C the core draws more than they show. A supply step of 0.18 V
+in 10 ns moved the comparator input by 4.8 mV at tt with no stop, but by 197
+to 247 mV with one or two false stops at ss_cold, ss_hot and ff_cold
+(`doc/failures.rst`, Supply step through the drawn blocks).
 
 The die record, the 200-sample record and the crossings below were made
 before the input clamps, output floors and pfet bypass, and were not run
@@ -150,19 +151,21 @@ caught in the same run:
 | `tests/faults/comparator_crossover_out_n.patch` | stage crossover lands the a gates on out_n | LVS of comparator |
 | `tests/faults/bias_thr2_on_cmp_track.patch` | Mthr2's cells on the ib_cmp track | LVS of bias |
 
-`results/die_residuals.txt` (`make dies`) holds the residual of each of the
-40 fixed-seed dies at ss_cold and ss_hot with the blocks as schematics
-(before, simulated by `benches/dies.py` on its own) and drawn (after, read
-from the `make signoff` run's trim_mismatch folders by `make dies`), with the
+`results/die_residuals.txt` (`make dies`) holds the residual of each of the 40
+fixed-seed dies at ss_cold and ss_hot with the blocks as schematics (before,
+simulated by `benches/dies.py` on its own) and drawn (after, read from the
+`make signoff` run's trim_mismatch folders by `make dies`), with the
 calibration time and, for the drawn blocks, msb_drift_mv: how far the
 comparator input still moved from the fifth vote of the b5 trial to its last,
-which is the start-up settling left at the decision. It was at most 0.08 mV
-at both corners; the row msb_drift_samples holds it to 0.25 mV, a sixth of
-the vote-noise limit. Without the bypass the same figure read 0.94 mV at
-ss_hot (`doc/failures.rst`, Start-up margin). A cell edit renumbers the devices after it, so a die before
-and after is not the same silicon. 18 of the 40 dies at ss_cold and 16 at
-ss_hot moved by more than 1 mV, most of all die 5 at ss_cold, from -1.47 to
-1.51 mV, and die 1 at ss_hot, from 0.69 to -1.45 mV.
+which is the start-up settling left at the decision. With the supply ramped
+over 1 us and rst_n released at the end of the ramp, as in every channel
+bench, it was at most 0.08 mV at both corners; the row msb_drift_samples holds
+it to 0.25 mV, a sixth of the vote-noise limit. Without the bypass the same
+figure read 0.94 mV at ss_hot (`doc/failures.rst`, Start-up margin). A cell
+edit renumbers the devices after it, so a die before and after is not the same
+silicon. 18 of the 40 dies at ss_cold and 16 at ss_hot moved by more than 1
+mV, most of all die 5 at ss_cold, from -1.47 to 1.51 mV, and die 1 at ss_hot,
+from 0.69 to -1.45 mV.
 
 The 200-sample residual record (`make record`, `results/residual_offset.txt`),
 run on this release with the model fitted to the extracted blocks,
@@ -244,9 +247,12 @@ Calibration takes 90 clock cycles after reset release: two for the reset
 synchroniser, one to raise cal and bypass, 9 of start wait, 11 for each of
 the seven trials (b5 to b0, then the half unit) and one to raise done. With
 the benches' clock, whose first edge comes 25 ns after reset release, done
-rises 8.93 us after it. The start wait lets the channel settle from power-up
+rises 8.93 us after it. With the supply ramped over 1 us and rst_n released
+at the end of the ramp, the start wait lets the channel settle from power-up
 before the first vote, which samples the comparator 13 cycles after reset
-release. Through the wait, bypass shorts the post-amplifier's input
+release. After a 20 ns ramp with rst_n released at its end, the channel is
+still settling through the first trial's votes, which can then decide
+wrongly. Through the wait, bypass shorts the post-amplifier's input
 resistors, so that Ccal follows the TIA's power-up directly instead of
 through its 150 to 190 ns filter; it drops when the first trial sets trim5,
 two cycles before that trial's first vote.
