@@ -305,8 +305,8 @@ A later review read every schematic beside its layout and ran the channel
 with decks that its benches did not use. These are the cases that the
 circuit and the drawings had to mend. D3, D4 and D7 (rings tied only through
 the substrate, pins inside their blocks, and Ccal's edge columns), the drawn
-feedback network, and the datasheet's items for an integrator (M4, M5) are
-not yet covered and stand in the pending list.
+feedback network, the datasheet's items for an integrator (M4, M5) and P1's
+leakage are not yet covered and stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -424,8 +424,9 @@ not yet covered and stand in the pending list.
      - D6's fix in the TIA core. Each clamp is off at idle, and the core's
        input capacitance at 1 MHz grew from 331 to 428 fF (schematic,
        ``tia_leak`` at tt).
-     - D6's rows; ``noise`` at every corner; ``tia_leak`` (input_leakage
-       and input_leakage_hot).
+     - D6's rows; ``noise`` at every corner. The ``tia_leak`` rows
+       (input_leakage and input_leakage_hot) print gmin's current, not the
+       clamps' leakage, which no row measures (pending list).
    * - S1
      - minor
      - The start wait was shown only after a 1 us supply ramp, and the

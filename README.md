@@ -363,7 +363,9 @@ holds the two supply-step rows (supply_step_pulses and
 supply_step_excursion), the comparator's rail row (its supply current falls
 by up to 2.4 % with wire resistance extracted, against 2 %), the faults of
 the review of the drawn blocks that concern rings, pins and Ccal's edge
-columns (D3, D4 and D7), the drawn feedback network, the datasheet's items
+columns (D3, D4 and D7), the clamps' input leakage of the plan's review (P1),
+which no row measures because the tia_leak figures are ngspice's gmin, the
+drawn feedback network, the datasheet's items
 for an integrator (M4, M5), the post-amplifier's rail offset (2.12 mV at
 ss_cold against 2 mV), the TIA core's and the DAC's locked rows on the
 resistance extraction, and the specification's walk compensation and
